@@ -1,0 +1,30 @@
+# kowhai-triad build
+
+LEAVES := coil pa_cell replica trim_dac bias_gen driver splitter combiner
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists test signoff procedure clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.tcl
+	tclsh xschem/netlist.tcl $* build/netlist
+
+test: netlists
+	tclsh tests/run.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+procedure:
+	tclsh design/procedure.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+tran: whole amplifier at the rated drive, code 8
+.include spice/kowhai_core.spice
+.include spice/kowhai_pa.spice
+.include benches/rated.inc
+.param amplitude='sqrt(8*50*1e-3*pwr(10, prated_dbm/10))'
+
+xpa rf_in rf_out vdd_m vdd_p1 vdd_p2 vdd 0 b13 b12 b11 b10 b23 b22 b21 b20 kowhai_pa
+
+* source and load
+vsource source 0 sin(0 {amplitude} 2.4e9)
+rsource source rf_in 50
+rload rf_out 0 50
+
+* supplies
+vmain vdd_m 0 {vdd}
+vpeak1 vdd_p1 0 {vdd}
+vpeak2 vdd_p2 0 {vdd}
+vbias vdd 0 {vdd}
+
+* code 8 on both DACs
+vcode_high code_high 0 {vdig}
+rb13 code_high b13 1k
+rb12 0 b12 1k
+rb11 0 b11 1k
+rb10 0 b10 1k
+rb23 code_high b23 1k
+rb22 0 b22 1k
+rb21 0 b21 1k
+rb20 0 b20 1k
+
+.control
+set num_threads=1
+save v(rf_out) v(vdd_m) i(vmain) i(vpeak1) i(vpeak2)
+tran 5p 12.5n 0 5p
+
+* correlate the output over the last ten cycles
+let phase = 2*pi*2.4e9*time
+let in_phase = v(rf_out)*cos(phase)
+let quadrature = v(rf_out)*sin(phase)
+let supply = -(i(vmain)+i(vpeak1)+i(vpeak2))*v(vdd_m)
+meas tran out_c avg in_phase from=8.3333n to=12.5n
+meas tran out_s avg quadrature from=8.3333n to=12.5n
+meas tran drain_w avg supply from=8.3333n to=12.5n
+let pout_w = (4*(out_c^2+out_s^2))/(2*50)
+let pout_dbm = 10*log10(pout_w/1e-3)
+let de_pct = 100*pout_w/drain_w
+echo "pout_dbm = $&pout_dbm"
+echo "de_pct = $&de_pct"
+.endc
+.end

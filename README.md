@@ -1,0 +1,116 @@
+# kowhai-triad
+
+kowhai-triad is a SKY130 hard macro for a 2.4 GHz radio: a three-way symmetrical Doherty power
+amplifier that delivers 17 dBm or more into 50 ohm from a 3.0 to 3.6 V supply over -40 to 85 C.
+Its combiner turns the three quarter-wave lines into lumped high-pass pi sections, with series
+cap_mim_m3_1 capacitors and shunt coils (Q of 15) that also feed each cell's drain rail. A
+bandgap-referenced bias generator sets every gate through diode-connected replicas, and two
+4-bit DACs give production trim of the peaking biases.
+
+```
+      vdd                                        vdd_m        vdd_p1       vdd_p2
+       |                                           | L1          | L2          | L3
+rf_in -+- driver - splitter - g_m   0 deg - main cell   - d_m  - C14 ---------------+
+           |         |      - g_p1 -90 deg - peak-1 cell - d_p1 - C23 -+            |
+           |         |      - g_p2  0 deg - peak-2 cell - d_p2 -------+- C34 ------+- rf_out
+bias_gen --+ vcas_d  +- vcas_m, vcas_p                                             | L4
+   |                                                                              vss
+   +- replica m  -> main gate bias   = vrep_m
+   +- replica p1 -> peak-1 gate bias = vrep_p1 - I(trim1) R     trim1[3:0]
+   +- replica p2 -> peak-2 gate bias = vrep_p2 - I(trim2) R     trim2[3:0]
+```
+
+## Results
+
+Every figure in this table comes from the schematic: the leaf netlists that xschem writes, with
+the kit's junction areas and the estimated wire loads of the SPICE levels. It was made by
+`signoff run signoff/kowhai.toml` in `.ci/run` (issue 2, first cut). No figure comes from the
+extracted core or from the cell model yet, because neither exists. The trimmed rows use the codes
+that the trim procedure picked in the same run. Rows marked pending are listed, with their
+reasons, in signoff/pending.
+
+<!-- results: written by doc/results.tcl from build/signoff/kowhai/spec/values.csv -->
+<!-- end of results -->
+
+The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It was chosen so that
+ss_hot at code 8 runs about 1 dB into saturation (17.6 dBm at -2 dBm, 18.2 dBm at 0 dBm and
+18.4 dBm at +2 dBm of drive), and it is frozen in benches/rated.inc.
+
+## Ports
+
+| Port | Function |
+|---|---|
+| rf_in | RF input, 50 ohm, AC-coupled inside |
+| rf_out | RF output to the 50-ohm load, at 0 V DC through L4 |
+| vdd_m, vdd_p1, vdd_p2 | Drain rails of the main, peak-1 and peak-2 cells (3.0 to 3.6 V). Drain efficiency counts these three. |
+| vdd | Driver and bias supply (3.0 to 3.6 V) |
+| vss | Ground |
+| trim1_3 to trim1_0, trim2_3 to trim2_0 | Binary bias codes of peak-1 and peak-2 (MSB first), logic 0 or vdig (1.62 to 1.98 V). A higher code gives a deeper class C and a later onset. The untrimmed code is 8. |
+
+The macro contains no logic. The codes are static pins and the trim procedure runs on the
+tester, so the checks for logic (a reset test in Icarus, the OpenROAD flow and its slack) do not
+apply to it.
+
+## Running
+
+You need ngspice 45, xschem, Tcl 8.6, GNU make, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the project's tested sign-off tool. Two commands do everything:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | Netlists every leaf from its schematic and runs `signoff run` on every configuration in signoff/. This is the main job. |
+| `make test` | Netlists every leaf and runs the own tests (tests/run.tcl), which end with a line `tests: N passed, N failed`. |
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, and SIGNOFF FAIL means that
+something failed that is not. `.ci/run` installs the packages it needs, runs both commands and
+prints signoff/pending.
+
+While you design, run one bench at one corner, for example
+`signoff sim signoff/kowhai.toml pa --corner tt`. The design procedure prints the combiner, the
+cell sizes and the lossy network with `make procedure`, and the known answer with
+`tclsh design/procedure.tcl --lines-only --power-dbm 22 --swing 1 --load 25`.
+
+## Benches
+
+| Bench | What it runs | Time at tt |
+|---|---|---|
+| procedure | Known answer of the design procedure | 1.6 s |
+| tran | kowhai_pa at P_rated, code 8, 12.5 ns | 10.3 s |
+| pa | A sweep at code 8, the trim from the three rail currents, and a confirming sweep (25 drive steps each) | 104 s (51 s a sweep) |
+| ac | S-parameters at the quiescent point, K from 0.1 to 10 GHz | 2.7 s |
+| quiescent | Idle currents from a 200 ns transient | 2.9 s |
+| startup | Main idle after a 1 us supply ramp from 0 V against a copy with the reference forced on | 14.7 s |
+| bias | Peaking gate biases at codes 0, 8 and 15 | 4.1 s |
+| density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
+
+The times are wall-clock times of `signoff sim` at tt on one thread. The whole of `.ci/run`
+took the time given in the closing section of the last issue's run (see below).
+
+## Production trim
+
+The trim reads only the three rail currents against input power, as a tester would. Capture one
+sweep at code 8 as a CSV file with the header `pin_dbm,main_ma,peak1_ma,peak2_ma`, then run
+
+```
+tclsh trim/trim.tcl --capture capture.csv --rated-dbm 0
+```
+
+It prints both codes, each onset back-off and whether a code ended at the end of its range. A
+peaking cell's onset is the input power at which its rail current first exceeds its idle current
+by 5% of its current at P_rated. The DAC sinks 11 + code units, so the code that moves an onset
+back-off b to its target t is (11 + 8) 10^((b - t)/20) - 11, rounded and held within 0 to 15.
+A missing or garbled capture stops the trim with an error.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf schematics and symbols, and netlist.tcl, which writes each leaf's subcircuit |
+| spice/ | kowhai_core and kowhai_pa, with the estimated wire loads |
+| design/ | The design procedure |
+| trim/ | The production trim |
+| benches/ | ngspice decks and the Tcl of the pa bench |
+| signoff/ | kowhai.toml, the copy of the locked limits, and pending |
+| tests/ | Own tests, with their inputs in tests/cases/ |
+| doc/ | design_review.rst, failures.md and results.tcl |
