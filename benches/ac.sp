@@ -1,29 +1,9 @@
 ac: small-signal gain and stability at the quiescent point
-.include spice/kowhai_core.spice
-.include spice/kowhai_pa.spice
-
-xpa rf_in rf_out vdd_m vdd_p1 vdd_p2 vdd 0 b13 b12 b11 b10 b23 b22 b21 b20 kowhai_pa
+.include benches/amplifier.inc
 
 * 50-ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-
-* supplies
-vmain vdd_m 0 {vdd}
-vpeak1 vdd_p1 0 {vdd}
-vpeak2 vdd_p2 0 {vdd}
-vbias vdd 0 {vdd}
-
-* code 8 on both DACs
-vcode_high code_high 0 {vdig}
-rb13 code_high b13 1k
-rb12 0 b12 1k
-rb11 0 b11 1k
-rb10 0 b10 1k
-rb23 code_high b23 1k
-rb22 0 b22 1k
-rb21 0 b21 1k
-rb20 0 b20 1k
 
 .control
 set num_threads=1

@@ -1,32 +1,12 @@
 tran: whole amplifier at the rated drive, code 8
-.include spice/kowhai_core.spice
-.include spice/kowhai_pa.spice
+.include benches/amplifier.inc
 .include benches/rated.inc
 .param amplitude='sqrt(8*50*1e-3*pwr(10, prated_dbm/10))'
-
-xpa rf_in rf_out vdd_m vdd_p1 vdd_p2 vdd 0 b13 b12 b11 b10 b23 b22 b21 b20 kowhai_pa
 
 * source and load
 vsource source 0 sin(0 {amplitude} 2.4e9)
 rsource source rf_in 50
 rload rf_out 0 50
-
-* supplies
-vmain vdd_m 0 {vdd}
-vpeak1 vdd_p1 0 {vdd}
-vpeak2 vdd_p2 0 {vdd}
-vbias vdd 0 {vdd}
-
-* code 8 on both DACs
-vcode_high code_high 0 {vdig}
-rb13 code_high b13 1k
-rb12 0 b12 1k
-rb11 0 b11 1k
-rb10 0 b10 1k
-rb23 code_high b23 1k
-rb22 0 b22 1k
-rb21 0 b21 1k
-rb20 0 b20 1k
 
 .control
 set num_threads=1
