@@ -20,7 +20,8 @@ proc read_file {path} {
 proc spec_rows {path} {
     set rows {}
     set text [read_file $path]
-    foreach chunk [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+    regsub -all -line {^\[\[spec\]\]\s*$} $text \x01 marked
+    foreach chunk [lrange [split $marked \x01] 1 end] {
         set chunk [lindex [split [string map {"\n\[" \x02} $chunk] \x02] 0]
         set row {}
         foreach key {name figure unit} {

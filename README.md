@@ -30,6 +30,40 @@ that the trim procedure picked in the same run. Rows marked pending are listed, 
 reasons, in signoff/pending.
 
 <!-- results: written by doc/results.tcl from build/signoff/kowhai/spec/values.csv -->
+| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| kat_ropt | procedure.ropt_ohm | ≥ 9.3753, ≤ 9.5647 | ohm | 9.464 |  |  |  |  | met |
+| kat_z14 | procedure.z14_ohm | ≥ 45.738, ≤ 46.662 | ohm | 46.19 |  |  |  |  | met |
+| kat_z23 | procedure.z23_ohm | ≥ 28.116, ≤ 28.684 | ohm | 28.38 |  |  |  |  | met |
+| kat_z34 | procedure.z34_ohm | ≥ 22.869, ≤ 23.331 | ohm | 23.06 |  |  |  |  | met |
+| function_typical | tran.pout_dbm | ≥ 17 | dBm | 20.08 |  |  |  |  | met |
+| function | tran.pout_dbm | ≥ 17 | dBm | 20.08 | 19.89 | 18.16 | 21.33 | 19.54 | met |
+| psat | pa.psat_dbm | ≥ 17 | dBm | 19.28 | 18.83 | 17.12 | 20.61 | 18.95 | met |
+| de_peak | pa.de_peak_pct | ≥ 30 | % | 43.3 | 43.22 | 36.36 | 46.23 | 38.2 | met |
+| de_12db | pa.de_12db_pct | ≥ 18 | % | 24.84 | 23.74 | 19.23 | 27.83 | 22.86 | met |
+| onset1 | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.733 | 9.901 | 9.765 | 9.396 | 9.677 | met |
+| onset2 | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 7.266 | 6.528 | 7.006 | 7.226 | 8.173 | missed, pending |
+| onset1_untrimmed | pa.onset1_error_untrimmed_db | reported | dB | 2.048 | 2.465 | 2.316 | 2.256 | 2.136 | reported |
+| onset2_untrimmed | pa.onset2_error_untrimmed_db | reported | dB | 4.896 | 5.166 | 4.677 | 4.961 | 5.179 | reported |
+| gain | ac.gain_db | ≥ 12 | dB | 21.37 | 20.64 | 16.97 | 26.73 | 23.11 | met |
+| stability | ac.k_min | ≥ 1 |  | 1990 | 3139 | 4415 | 729.5 | 885.5 | met |
+| iq | quiescent.iq_ma | ≤ 45 | mA | 14.74 |  |  |  |  | met |
+| startup | startup.bias_ratio | ≥ 0.95, ≤ 1.05 |  | 1 | 1 | 1 | 1 | 1 | met |
+| de_12db_band | model.de_12db_band_pct | ≥ 14 | % |  |  |  |  |  | not built, pending |
+| model_agreement | model.de_12db_error_pts | ≤ 3 | pts |  |  |  |  |  | not built, pending |
+| onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.667 to 9.85 over 8 samples |  |  |  |  | met |
+| onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 6.611 to 7.598 over 8 samples |  |  |  |  | missed, pending |
+| de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 24.43 to 24.91 over 8 samples |  |  |  |  | met |
+| iq_mismatch | quiescent.iq_ma | ≤ 45 | mA | 12.44 to 16.01 over 8 samples |  |  |  |  | met |
+| de_12db_stretch | pa.de_12db_pct | ≥ 25 | % | 24.84 | 23.74 | 19.23 | 27.83 | 22.86 | stretch, missed, pending |
+| ampm | pa.ampm_deg | ≤ 10 | deg | 7.138 | 11.74 | 16.46 | 10.94 | 9.571 | stretch, missed, pending |
+| main_idle | quiescent.main_idle_ma | ≥ 1.0, ≤ 2.6 | mA | 2.06 | 1.635 | 1.633 | 2.645 | 2.865 | missed, pending |
+| peak1_idle | quiescent.peak1_idle_ma | ≤ 0.1 | mA | 0.001043 | 0.0001749 | 0.003323 | 0.0002015 | 0.004865 | met |
+| peak2_idle | quiescent.peak2_idle_ma | ≤ 0.1 | mA | 0.0001013 | 8.556e-06 | 0.0005903 | 5.29e-06 | 0.0009215 | met |
+| nfet_stress | pa.nfet_stress_v | ≤ 1.98 | V | 2.156 | 1.911 | 2.066 | 2.185 | 2.334 | missed, pending |
+| thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 7.063 | 6.563 | 6.253 | 7.968 | 7.669 | met |
+| sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1598 | 0.2719 | 0.1601 | 0.1559 | 0.08568 | missed, pending |
+| sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.05469 | 0.1026 | 0.06037 | 0.04712 | 0.04337 | missed, pending |
 <!-- end of results -->
 
 The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It was chosen so that
@@ -84,8 +118,8 @@ cell sizes and the lossy network with `make procedure`, and the known answer wit
 | bias | Peaking gate biases at codes 0, 8 and 15 | 4.1 s |
 | density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
 
-The times are wall-clock times of `signoff sim` at tt on one thread. The whole of `.ci/run`
-took the time given in the closing section of the last issue's run (see below).
+The times are wall-clock times of `signoff sim` at tt on one thread. The whole of `.ci/run` on
+a fresh clone took 222 s on 8 cores, of which `signoff run` took 216 s.
 
 ## Production trim
 
