@@ -31,7 +31,7 @@ which gives 2.06 mA at tt.
 The first pa sweep used a 2 ps time step and ten cycles a drive step, and took 104 s with
 ideal stand-ins for the input path. A 5 ps step moved the fundamentals by less than 1%, and
 eight cycles a step (four measured) are enough because every gate-feed time constant is below
-2 ns. One sweep now takes about 60 s with every block as transistors.
+2 ns. With 25 drive steps, one sweep now takes 51 s at tt with every block as transistors.
 
 ## DAC sink headroom of 0.105 V
 
@@ -50,8 +50,8 @@ bias_gen now has L 1 or L 4.
 
 Peak-1's gate capacitance rises from 0.59 pF at 0.09 V of swing to 0.76 pF at 0.9 V, which
 swung its lag by more than 40 deg over the top 20 dB of drive. A 192-ohm damping resistor at
-the lag node holds the phase within about 16 deg, at the cost of 1.9 mW and a splitter loss of
-3.1 dB against the 2 dB budget. The budget is still missed.
+the lag node holds the phase between -81 and -97 deg over that range at tt, at the cost of
+1.9 mW and a splitter loss of 3.1 dB against the 2 dB budget. The budget is still missed.
 
 ## Cascode voltage for the peaks lowered to 1.6 V
 
