@@ -40,7 +40,7 @@ set cycles_per_step 8
 set cycles_measured 4
 
 # Write one sweep deck
-proc sweep_deck {path code1 code2 stress_nodes} {
+proc sweep_deck {code1 code2 stress_nodes} {
     global env rated offsets cycles_per_step cycles_measured period vdd vdig root frequency
     set lines {}
     lappend lines "sweep: whole amplifier against drive, codes $code1 and $code2"
@@ -71,7 +71,6 @@ proc sweep_deck {path code1 code2 stress_nodes} {
         set time [expr {$time + $step_time}]
         lappend points [format %.6e $time] [format %.6e $amplitude]
     }
-    set stop $time
     lappend lines "bsource source 0 v = pwl(time, [join $points {, }]) * sin(2*3.14159265358979*$frequency*time)"
 
     lappend lines ".control" "set num_threads=1"
@@ -82,7 +81,7 @@ proc sweep_deck {path code1 code2 stress_nodes} {
         }
     }
     lappend lines "save $saved"
-    lappend lines [format "tran 5p %.6e 0 5p" $stop]
+    lappend lines [format "tran 5p %.6e 0 5p" $time]
     lappend lines "let phase = 2*pi*$frequency*time"
     lappend lines "let in_phase = v(rf_out)*cos(phase)" "let quadrature = v(rf_out)*sin(phase)"
     set index 0
@@ -99,12 +98,12 @@ proc sweep_deck {path code1 code2 stress_nodes} {
         set time $end
         incr index
     }
-    return [list $lines $stop]
+    return $lines
 }
 
-# Run one sweep and read its steps
-proc sweep {tag code1 code2} {
-    global directory env root offsets rated cycles_measured period vdd
+# Find the devices whose voltages the sweeps check
+proc stressed_devices {} {
+    global env root
     set subcircuits [devices::read_subcircuits [list $env(SIGNOFF_NETLIST) \
         [file join $root spice kowhai_core.spice] [file join $root spice kowhai_pa.spice]]]
     set top {rf_in rf_out vdd_m vdd_p1 vdd_p2 vdd 0 b13 b12 b11 b10 b23 b22 b21 b20}
@@ -113,13 +112,19 @@ proc sweep {tag code1 code2} {
     if {![llength $thin] || ![llength $thick]} {
         error "no nfet_01v8 or g5v0d10v5 devices found under kowhai_pa"
     }
+    return [list $thin $thick]
+}
+
+# Run one sweep and read its steps
+proc sweep {tag code1 code2 thin thick} {
+    global directory offsets rated vdd
     set nodes {}
     foreach device [concat $thin $thick] {
         foreach node [lrange $device 2 5] {
             dict set nodes $node 1
         }
     }
-    lassign [sweep_deck [file join $directory $tag.sp] $code1 $code2 [dict keys $nodes]] lines stop
+    set lines [sweep_deck $code1 $code2 [dict keys $nodes]]
     set lines [concat $lines [devices::stress_lines $thin nfet_stress] [devices::drain_lines $thick thick_drain]]
     lappend lines ".endc" ".end"
     set deck [file join $directory $tag.sp]
@@ -189,7 +194,8 @@ proc main {} {
     set failed 0
 
     # untrimmed sweep and the trim
-    lassign [sweep untrimmed 8 8] steps
+    lassign [stressed_devices] thin thick
+    lassign [sweep untrimmed 8 8 $thin $thick] steps
     capture $steps [file join $directory untrimmed.csv]
     set trimmed [trim::trim [trim::read_capture [file join $directory untrimmed.csv]] $rated 8 8]
     foreach name {peak1 peak2} index {1 2} target {9.5 3.5} {
@@ -209,7 +215,7 @@ proc main {} {
     figure code2_at_limit [expr {[dict get $trimmed peak2 flag] eq "limit"}]
 
     # trimmed sweep
-    lassign [sweep trimmed $code1 $code2] steps stress drain
+    lassign [sweep trimmed $code1 $code2 $thin $thick] steps stress drain
     capture $steps [file join $directory trimmed.csv]
     set rows [trim::read_capture [file join $directory trimmed.csv]]
     foreach column {2 3} index {1 2} {

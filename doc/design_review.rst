@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who had no part in it and
-worked from the requirements and the plan alone. Each finding below gives the failing case that
-was shown, its severity, the fix that the plan carries, and the test or run that covers it now.
+The plan was reviewed before design work started, from the requirements and the plan alone.
+Each finding below gives the failing case that was shown, its severity, the fix that the plan
+carries, and the test or run that covers it now.
 A finding whose test has not been built or run says so. Figures are from the schematic in the
 signoff run of signoff/kowhai.toml unless they say otherwise.
 

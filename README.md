@@ -24,7 +24,7 @@ bias_gen --+ vcas_d  +- vcas_m, vcas_p                                          
 
 Every figure in this table comes from the schematic: the leaf netlists that xschem writes, with
 the kit's junction areas and the estimated wire loads of the SPICE levels. It was made by
-`signoff run signoff/kowhai.toml` in `.ci/run` (issue 2, first cut). No figure comes from the
+`signoff run signoff/kowhai.toml` in `.ci/run` on the first cut. No figure comes from the
 extracted core or from the cell model yet, because neither exists. The trimmed rows use the codes
 that the trim procedure picked in the same run. Rows marked pending are listed, with their
 reasons, in signoff/pending.
