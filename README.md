@@ -119,7 +119,7 @@ cell sizes and the lossy network with `make procedure`, and the known answer wit
 | density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
 
 The times are wall-clock times of `signoff sim` at tt on one thread. The whole of `.ci/run` on
-a fresh clone took 222 s on 8 cores, of which `signoff run` took 216 s.
+a fresh clone took 235 s on 8 cores, of which `signoff run` took 228 s.
 
 ## Production trim
 
