@@ -129,3 +129,21 @@ proc devices::drain_lines {devices name} {
     lappend lines "print $name"
     return $lines
 }
+
+# SPICE levels that a netlist does not define already
+# Once the core is drawn, signoff's netlist holds the extracted kowhai_core.
+proc devices::levels {netlist directory} {
+    if {![file exists $netlist]} {
+        error "netlist $netlist is missing"
+    }
+    set handle [open $netlist r]
+    set text [string tolower [read $handle]]
+    close $handle
+    set result {}
+    foreach level {kowhai_core kowhai_pa} {
+        if {![regexp -line "^\\.subckt\\s+$level\\M" $text]} {
+            lappend result [file join $directory $level.spice]
+        }
+    }
+    return $result
+}

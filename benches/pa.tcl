@@ -39,15 +39,26 @@ set offsets {-20 -14 -12 -11 -10.5 -10 -9.5 -9 -8.5 -8 -7 -6 -5 -4.5 -4 -3.5 -3 
 set cycles_per_step 8
 set cycles_measured 4
 
+# Stretch each step for the convergence run
+if {[info exists env(PA_STEP_SCALE)] && $env(PA_STEP_SCALE) ne ""} {
+    if {![string is integer -strict $env(PA_STEP_SCALE)] || $env(PA_STEP_SCALE) < 1} {
+        puts stderr "pa: PA_STEP_SCALE must be a whole number of at least 1, not '$env(PA_STEP_SCALE)'"
+        exit 2
+    }
+    set cycles_per_step [expr {$cycles_per_step * $env(PA_STEP_SCALE)}]
+}
+set gates {g_m g_p1 g_p2}
+
 # Write one sweep deck
 proc sweep_deck {code1 code2 stress_nodes} {
-    global env rated offsets cycles_per_step cycles_measured period vdd vdig root frequency
+    global env rated offsets cycles_per_step cycles_measured period vdd vdig root frequency gates
     set lines {}
     lappend lines "sweep: whole amplifier against drive, codes $code1 and $code2"
     lappend lines ".include $env(SIGNOFF_HEADER)"
     lappend lines ".include $env(SIGNOFF_NETLIST)"
-    lappend lines ".include [file join $root spice kowhai_core.spice]"
-    lappend lines ".include [file join $root spice kowhai_pa.spice]"
+    foreach path [devices::levels $env(SIGNOFF_NETLIST) [file join $root spice]] {
+        lappend lines ".include $path"
+    }
     lappend lines "xpa rf_in rf_out vdd_m vdd_p1 vdd_p2 vdd 0 b13 b12 b11 b10 b23 b22 b21 b20 kowhai_pa"
     lappend lines "rsource source rf_in 50" "rload rf_out 0 50"
     lappend lines "vmain vdd_m 0 $vdd" "vpeak1 vdd_p1 0 $vdd" "vpeak2 vdd_p2 0 $vdd" "vbias vdd 0 $vdd"
@@ -74,7 +85,10 @@ proc sweep_deck {code1 code2 stress_nodes} {
     lappend lines "bsource source 0 v = pwl(time, [join $points {, }]) * sin(2*3.14159265358979*$frequency*time)"
 
     lappend lines ".control" "set num_threads=1"
-    set saved "v(rf_out) i(vmain) i(vpeak1) i(vpeak2)"
+    set saved "v(rf_out) i(vmain) i(vpeak1) i(vpeak2) i(vbias)"
+    foreach gate $gates {
+        append saved " v(xpa.$gate)"
+    }
     foreach node $stress_nodes {
         if {$node ne "0"} {
             append saved " v($node)"
@@ -84,6 +98,9 @@ proc sweep_deck {code1 code2 stress_nodes} {
     lappend lines [format "tran 5p %.6e 0 5p" $time]
     lappend lines "let phase = 2*pi*$frequency*time"
     lappend lines "let in_phase = v(rf_out)*cos(phase)" "let quadrature = v(rf_out)*sin(phase)"
+    foreach gate $gates {
+        lappend lines "let ${gate}_c = v(xpa.$gate)*cos(phase)" "let ${gate}_s = v(xpa.$gate)*sin(phase)"
+    }
     set index 0
     set time 0.0
     foreach offset $offsets {
@@ -95,6 +112,11 @@ proc sweep_deck {code1 code2 stress_nodes} {
         lappend lines "meas tran s${index}_m avg i(vmain) $window"
         lappend lines "meas tran s${index}_p1 avg i(vpeak1) $window"
         lappend lines "meas tran s${index}_p2 avg i(vpeak2) $window"
+        lappend lines "meas tran s${index}_b avg i(vbias) $window"
+        foreach gate $gates {
+            lappend lines "meas tran s${index}_${gate}_c avg ${gate}_c $window"
+            lappend lines "meas tran s${index}_${gate}_s avg ${gate}_s $window"
+        }
         set time $end
         incr index
     }
@@ -104,8 +126,8 @@ proc sweep_deck {code1 code2 stress_nodes} {
 # Find the devices whose voltages the sweeps check
 proc stressed_devices {} {
     global env root
-    set subcircuits [devices::read_subcircuits [list $env(SIGNOFF_NETLIST) \
-        [file join $root spice kowhai_core.spice] [file join $root spice kowhai_pa.spice]]]
+    set subcircuits [devices::read_subcircuits [concat [list $env(SIGNOFF_NETLIST)] \
+        [devices::levels $env(SIGNOFF_NETLIST) [file join $root spice]]]]
     set top {rf_in rf_out vdd_m vdd_p1 vdd_p2 vdd 0 b13 b12 b11 b10 b23 b22 b21 b20}
     set thin [devices::collect $subcircuits xpa $top kowhai_pa {sky130_fd_pr__nfet_01v8}]
     set thick [devices::collect $subcircuits xpa $top kowhai_pa {sky130_fd_pr__nfet_g5v0d10v5}]
@@ -117,7 +139,7 @@ proc stressed_devices {} {
 
 # Run one sweep and read its steps
 proc sweep {tag code1 code2 thin thick} {
-    global directory offsets rated vdd
+    global directory offsets rated vdd gates
     set nodes {}
     foreach device [concat $thin $thick] {
         foreach node [lrange $device 2 5] {
@@ -149,7 +171,10 @@ proc sweep {tag code1 code2 thin thick} {
     set steps {}
     set index 0
     foreach offset $offsets {
-        set names [list s${index}_c s${index}_s s${index}_m s${index}_p1 s${index}_p2]
+        set names [list s${index}_c s${index}_s s${index}_m s${index}_p1 s${index}_p2 s${index}_b]
+        foreach gate $gates {
+            lappend names s${index}_${gate}_c s${index}_${gate}_s
+        }
         foreach name $names {
             if {![dict exists $values $name]} {
                 error "sweep $tag lacks the measure $name"
@@ -159,10 +184,19 @@ proc sweep {tag code1 code2 thin thick} {
         set main [expr {-1e3 * [dict get $values s${index}_m]}]
         set peak1 [expr {-1e3 * [dict get $values s${index}_p1]}]
         set peak2 [expr {-1e3 * [dict get $values s${index}_p2]}]
-        lappend steps [dict create pin_dbm [expr {$rated + $offset}] \
+        set bias [expr {-1e3 * [dict get $values s${index}_b]}]
+        set step [dict create pin_dbm [expr {$rated + $offset}] \
             pout_w [expr {$amplitude * $amplitude / 100.0}] phase_deg $phase \
             main_ma $main peak1_ma $peak1 peak2_ma $peak2 \
-            drain_w [expr {1e-3 * $vdd * ($main + $peak1 + $peak2)}]]
+            drain_w [expr {1e-3 * $vdd * ($main + $peak1 + $peak2)}] \
+            supply_w [expr {1e-3 * $vdd * ($main + $peak1 + $peak2 + $bias)}]]
+        foreach gate $gates {
+            lassign [measure::fundamental [dict get $values s${index}_${gate}_c] \
+                [dict get $values s${index}_${gate}_s]] gate_amplitude gate_phase
+            dict set step ${gate}_v $gate_amplitude
+            dict set step ${gate}_deg $gate_phase
+        }
+        lappend steps $step
         incr index
     }
     foreach name {nfet_stress thick_drain} {
@@ -189,17 +223,37 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# Onset back-offs of both peaking cells from a sweep, empty where none is found
+proc backoffs {steps tag} {
+    global directory rated
+    capture $steps [file join $directory $tag.csv]
+    set rows [trim::read_capture [file join $directory $tag.csv]]
+    set result {}
+    foreach column {2 3} {
+        set onset [trim::onset $rows $column $rated]
+        lappend result [expr {$onset eq "" ? "" : $rated - $onset}]
+    }
+    return $result
+}
+
+# Copy of a sweep whose drain power counts every rail
+proc every_rail {steps} {
+    lmap step $steps {
+        dict set step drain_w [dict get $step supply_w]
+    }
+}
+
 proc main {} {
     global directory rated
     set failed 0
+    set targets {9.5 3.5}
+    set window 1.0
 
     # untrimmed sweep and the trim
     lassign [stressed_devices] thin thick
     lassign [sweep untrimmed 8 8 $thin $thick] steps
-    capture $steps [file join $directory untrimmed.csv]
-    set trimmed [trim::trim [trim::read_capture [file join $directory untrimmed.csv]] $rated 8 8]
-    foreach name {peak1 peak2} index {1 2} target {9.5 3.5} {
-        set backoff [dict get $trimmed $name backoff_db]
+    set untrimmed [backoffs $steps untrimmed]
+    foreach backoff $untrimmed index {1 2} target $targets {
         if {$backoff eq ""} {
             say "peak-$index shows no onset at code 8 up to the top of the sweep"
             set failed 1
@@ -207,33 +261,75 @@ proc main {} {
             figure onset${index}_error_untrimmed_db [expr {$backoff - $target}]
         }
     }
+    figure psat_code8_dbm [measure::dbm [dict get [measure::step_at $steps $rated] pout_w]]
+    set trimmed [trim::trim [trim::read_capture [file join $directory untrimmed.csv]] $rated 8 8]
     set code1 [dict get $trimmed peak1 code]
     set code2 [dict get $trimmed peak2 code]
+
+    # confirming sweep, and one corrective sweep where an onset lies outside its window
+    lassign [sweep trimmed $code1 $code2 $thin $thick] steps stress drain
+    set found [backoffs $steps trimmed]
+    set outside 0
+    foreach backoff $found target $targets {
+        if {$backoff eq "" || abs($backoff - $target) > $window} {
+            set outside 1
+        }
+    }
+    set corrections 0
+    if {$outside} {
+        set again [trim::trim [trim::read_capture [file join $directory trimmed.csv]] $rated $code1 $code2]
+        set next1 [dict get $again peak1 code]
+        set next2 [dict get $again peak2 code]
+        if {$next1 != $code1 || $next2 != $code2} {
+            say "an onset lies outside its window, so the trim corrects once"
+            set trimmed $again
+            set code1 $next1
+            set code2 $next2
+            lassign [sweep corrected $code1 $code2 $thin $thick] steps stress drain
+            set found [backoffs $steps corrected]
+            set corrections 1
+        }
+    }
     figure code1 $code1
     figure code2 $code2
     figure code1_at_limit [expr {[dict get $trimmed peak1 flag] eq "limit"}]
     figure code2_at_limit [expr {[dict get $trimmed peak2 flag] eq "limit"}]
-
-    # trimmed sweep
-    lassign [sweep trimmed $code1 $code2 $thin $thick] steps stress drain
-    capture $steps [file join $directory trimmed.csv]
-    set rows [trim::read_capture [file join $directory trimmed.csv]]
-    foreach column {2 3} index {1 2} {
-        set onset [trim::onset $rows $column $rated]
-        if {$onset eq ""} {
+    figure corrective_sweeps $corrections
+    foreach backoff $found index {1 2} {
+        if {$backoff eq ""} {
             say "peak-$index shows no onset after the trim"
             set failed 1
         } else {
-            figure onset${index}_db [expr {$rated - $onset}]
+            figure onset${index}_db $backoff
         }
     }
+
+    # trimmed figures
     set psat [measure::dbm [dict get [measure::step_at $steps $rated] pout_w]]
     figure psat_dbm $psat
     figure de_peak_pct [measure::largest [measure::efficiencies $steps]]
     figure de_12db_pct [measure::efficiency_at $steps [expr {$psat - 12.0}]]
+    figure oe_12db_pct [measure::efficiency_at [every_rail $steps] [expr {$psat - 12.0}]]
     figure ampm_deg [measure::phase_spread $steps [expr {$rated - 20.0}] $rated]
     figure nfet_stress_v $stress
     figure thick_drain_v $drain
+
+    # input path: gate compression and gate phases over the top 20 dB
+    set worst ""
+    foreach gate {g_m g_p1 g_p2} {
+        set compression [measure::compression $steps ${gate}_v $rated]
+        figure ${gate}_compression_db $compression
+        if {$worst eq "" || $compression > $worst} {
+            set worst $compression
+        }
+        figure ${gate}_swing_v [dict get [measure::step_at $steps $rated] ${gate}_v]
+    }
+    figure gate_compression_db $worst
+    set lag [measure::phase_error $steps g_p1_deg g_m_deg -90.0 [expr {$rated - 20.0}] $rated]
+    set level [measure::phase_error $steps g_p2_deg g_m_deg 0.0 [expr {$rated - 20.0}] $rated]
+    figure g_p1_phase_error_deg $lag
+    figure g_p2_phase_error_deg $level
+    figure gate_phase_error_deg [expr {max($lag, $level)}]
     return $failed
 }
 

@@ -40,3 +40,8 @@ proc stress_run {} {
     return $value
 }
 harness::near devices_stress_known {stress_run} 1.8 0.01
+
+# SPICE levels: both when the netlist has neither, only the top when it holds the core
+harness::equal devices_levels_both [list devices::levels $cases/hierarchy.spice /levels] {/levels/kowhai_core.spice /levels/kowhai_pa.spice}
+harness::equal devices_levels_extracted [list devices::levels $cases/netlist_with_core.spice /levels] {/levels/kowhai_pa.spice}
+harness::fails devices_levels_missing [list devices::levels $cases/no_such.spice /levels] {*missing*}

@@ -47,3 +47,64 @@ set reversed [sweep_of {-20 -10 0 3} {0.01 0.01 0.01 0.01} {0.1 0.1 0.1 0.1} {-1
 harness::near measure_ampm_wrapped {measure::phase_spread $wrapped -20 0} 15.0 1e-9
 harness::near measure_ampm_reversed {measure::phase_spread $reversed -20 0} 15.0 1e-9
 harness::fails measure_ampm_too_few {measure::phase_spread $wrapped 1 2} {*fewer than two*}
+
+# gate compression: 1 V line at -20 dBm, 10 V line at 0 dBm, 5 V measured gives 6.02 dB
+proc gates_of {pins amplitudes} {
+    set steps {}
+    foreach pin $pins amplitude $amplitudes {
+        lappend steps [dict create pin_dbm $pin gate_v $amplitude]
+    }
+    return $steps
+}
+harness::near measure_compression_known {measure::compression [gates_of {-20 -10 0} {1.0 3.0 5.0}] gate_v 0} 6.0206 1e-4
+harness::near measure_compression_linear {measure::compression [gates_of {-20 -10 0} {0.5 1.5811 5.0}] gate_v -10} 0.0 1e-3
+harness::near measure_compression_unsorted {measure::compression [gates_of {0 -20 -10} {5.0 1.0 3.0}] gate_v 0} 6.0206 1e-4
+harness::near measure_expansion_signed {measure::compression [gates_of {-20 0} {1.0 20.0}] gate_v 0} -6.0206 1e-4
+harness::fails measure_compression_garbled {measure::compression [gates_of {-20 0} {1.0 nan}] gate_v 0} {*gate_v*}
+harness::fails measure_compression_missing {measure::compression [gates_of {-20 0} {1.0 2.0}] other_v 0} {*lacks other_v*}
+harness::fails measure_compression_dead_gate {measure::compression [gates_of {-20 0} {0.0 2.0}] gate_v 0} {*not positive*}
+
+# gate phase error against a lagging target, across the wrap and in both orders
+proc phases_of {pins mains lags} {
+    set steps {}
+    foreach pin $pins main $mains lag $lags {
+        lappend steps [dict create pin_dbm $pin main_deg $main lag_deg $lag]
+    }
+    return $steps
+}
+harness::near measure_phase_error_known {measure::phase_error [phases_of {-25 -20 -10 0} {0 10 170 -175} {0 -70 75 85}] lag_deg main_deg -90 -20 0} 10.0 1e-9
+harness::near measure_phase_error_reversed {measure::phase_error [phases_of {-25 -20 -10 0} {0 -175 170 10} {0 85 75 -70}] lag_deg main_deg -90 -20 0} 10.0 1e-9
+harness::near measure_phase_error_outside {measure::phase_error [phases_of {-25 0} {0 0} {30 -95}] lag_deg main_deg -90 -20 0} 5.0 1e-9
+harness::near measure_phase_error_sign {measure::phase_error [phases_of {-20 0} {0 0} {-60 -120}] lag_deg main_deg -90 -20 0} 30.0 1e-9
+harness::fails measure_phase_error_empty {measure::phase_error [phases_of {-25 -30} {0 0} {0 0}] lag_deg main_deg -90 -20 0} {*no step*}
+harness::near measure_wrap_high {measure::wrap 350} -10.0 1e-9
+harness::near measure_wrap_low {measure::wrap -190} 170.0 1e-9
+
+# loop margin: T = 100/((1 + jf/1k)(1 + jf/1M)) with 20 points a decade
+proc two_pole {gain} {
+    set frequencies {}
+    set magnitudes {}
+    set phases {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set frequency [expr {pow(10.0, 1.0 + $k / 20.0)}]
+        set a [expr {$frequency / 1e3}]
+        set b [expr {$frequency / 1e6}]
+        lappend frequencies $frequency
+        lappend magnitudes [expr {20.0 * log10($gain / sqrt((1 + $a * $a) * (1 + $b * $b)))}]
+        lappend phases [expr {-(atan($a) + atan($b)) * 180.0 / 3.14159265358979}]
+    }
+    list $frequencies $magnitudes $phases
+}
+# crossover near 99 kHz, where the second pole takes 5.6 deg: margin 84.9 deg
+lassign [two_pole 100.0] frequencies magnitudes phases
+harness::near measure_margin_two_pole {dict get [measure::margin $frequencies $magnitudes $phases] margin_deg} 84.9 0.5
+harness::near measure_margin_crossover {expr {[dict get [measure::margin $frequencies $magnitudes $phases] crossover_hz] / 1e3}} 99.5 2.0
+# gain 1e4: crossover near 3.1 MHz, margin 17.9 deg
+lassign [two_pole 1e4] frequencies magnitudes phases
+harness::near measure_margin_low {dict get [measure::margin $frequencies $magnitudes $phases] margin_deg} 17.9 0.8
+# a loop below 0 dB everywhere has no crossover
+lassign [two_pole 0.6] frequencies magnitudes phases
+harness::equal measure_margin_no_crossover {dict get [measure::margin $frequencies $magnitudes $phases] crossover_hz} {}
+harness::near measure_margin_peak {dict get [measure::margin $frequencies $magnitudes $phases] peak_db} -4.437 0.01
+harness::fails measure_margin_garbled {measure::margin {1 10} {0 nan} {0 0}} {*not a number*}
+harness::fails measure_margin_short {measure::margin {1} {0} {0}} {*two or more*}

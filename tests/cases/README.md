@@ -3,4 +3,5 @@
 The captures capture_known.csv, capture_exchanged.csv, capture_tails.csv and
 capture_no_onset.csv are written by captures.tcl (`tclsh tests/cases/captures.tcl`). The other
 captures and hierarchy.spice are written by hand, each with one fault or one structure that a
-test needs.
+test needs. netlist_with_core.spice, also written by hand, stands for a netlist that already
+defines the core, as the extracted one does.
