@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff procedure clean
+.PHONY: all netlists test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep
 
 all: netlists
 
@@ -25,6 +25,19 @@ signoff: netlists
 
 procedure:
 	tclsh design/procedure.tcl
+
+# Recorded runs, too long for CI
+convergence: netlists
+	tclsh benches/records.tcl convergence
+
+idle-sweep: netlists
+	tclsh benches/records.tcl idle
+
+onset2-sweep: netlists
+	tclsh benches/records.tcl onset2
+
+code-sweep: netlists
+	tclsh benches/records.tcl codes
 
 clean:
 	rm -rf build

@@ -49,9 +49,36 @@ if {[info exists env(PA_STEP_SCALE)] && $env(PA_STEP_SCALE) ne ""} {
 }
 set gates {g_m g_p1 g_p2}
 
+# Hold both codes for the recorded runs against code
+set fixed_codes ""
+if {[info exists env(PA_CODES)] && $env(PA_CODES) ne ""} {
+    set fixed_codes $env(PA_CODES)
+    if {[llength $fixed_codes] != 2} {
+        puts stderr "pa: PA_CODES must be two codes, not '$fixed_codes'"
+        exit 2
+    }
+    foreach code $fixed_codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            puts stderr "pa: PA_CODES must be two whole numbers from 0 to 15, not '$fixed_codes'"
+            exit 2
+        }
+    }
+}
+
+# Add current to the main replica for the recorded run against main idle
+set main_extra_ua 0
+if {[info exists env(PA_MAIN_EXTRA_UA)] && $env(PA_MAIN_EXTRA_UA) ne ""} {
+    set main_extra_ua $env(PA_MAIN_EXTRA_UA)
+    if {![string is double -strict $main_extra_ua]} {
+        puts stderr "pa: PA_MAIN_EXTRA_UA must be a number, not '$main_extra_ua'"
+        exit 2
+    }
+}
+
 # Write one sweep deck
 proc sweep_deck {code1 code2 stress_nodes} {
     global env rated offsets cycles_per_step cycles_measured period vdd vdig root frequency gates
+    global main_extra_ua
     set lines {}
     lappend lines "sweep: whole amplifier against drive, codes $code1 and $code2"
     lappend lines ".include $env(SIGNOFF_HEADER)"
@@ -62,6 +89,9 @@ proc sweep_deck {code1 code2 stress_nodes} {
     lappend lines "xpa rf_in rf_out vdd_m vdd_p1 vdd_p2 vdd 0 b13 b12 b11 b10 b23 b22 b21 b20 kowhai_pa"
     lappend lines "rsource source rf_in 50" "rload rf_out 0 50"
     lappend lines "vmain vdd_m 0 $vdd" "vpeak1 vdd_p1 0 $vdd" "vpeak2 vdd_p2 0 $vdd" "vbias vdd 0 $vdd"
+    if {$main_extra_ua != 0} {
+        lappend lines "iextra 0 xpa.ibias_m dc ${main_extra_ua}u"
+    }
 
     # code pins through 1 kohm from logic levels
     lappend lines "vcode_high code_high 0 $vdig"
@@ -243,8 +273,31 @@ proc every_rail {steps} {
     }
 }
 
+# One sweep at held codes, for the recorded runs
+proc held {code1 code2} {
+    global rated
+    lassign [stressed_devices] thin thick
+    lassign [sweep held $code1 $code2 $thin $thick] steps
+    foreach backoff [backoffs $steps held] index {1 2} {
+        if {$backoff eq ""} {
+            say "peak-$index shows no onset at code [lindex [list $code1 $code2] [expr {$index - 1}]]"
+        } else {
+            figure onset${index}_db $backoff
+        }
+    }
+    set psat [measure::dbm [dict get [measure::step_at $steps $rated] pout_w]]
+    figure main_idle_ma [dict get [lindex $steps 0] main_ma]
+    figure psat_dbm $psat
+    figure de_peak_pct [measure::largest [measure::efficiencies $steps]]
+    figure de_12db_pct [measure::efficiency_at $steps [expr {$psat - 12.0}]]
+    return 0
+}
+
 proc main {} {
-    global directory rated
+    global directory rated fixed_codes
+    if {$fixed_codes ne ""} {
+        return [held {*}$fixed_codes]
+    }
     set failed 0
     set targets {9.5 3.5}
     set window 1.0

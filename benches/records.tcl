@@ -1,0 +1,195 @@
+#!/usr/bin/env tclsh
+# Recorded runs of the pa bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set parallel 4
+
+proc say {text} {
+    puts "records: $text"
+}
+
+# Start one pa run at a corner with bench settings, return its folder
+proc start {tag corner settings} {
+    global root jobs
+    set folder [file join $root build records $tag]
+    file delete -force $folder
+    file mkdir [file dirname $folder]
+    set command [list env {*}$settings signoff sim signoff/kowhai.toml pa --corner $corner \
+        --samples 0 --out $folder]
+    set channel [open "|[list {*}$command 2>@1] " r]
+    fconfigure $channel -blocking 0
+    dict set jobs $tag [dict create channel $channel folder $folder text ""]
+    say "started $tag ($corner, $settings)"
+}
+
+# Run a list of {tag corner settings}, a few at once
+proc run_all {runs} {
+    global jobs parallel root
+    set jobs {}
+    set waiting $runs
+    set results {}
+    while {[llength $waiting] || [dict size $jobs]} {
+        while {[llength $waiting] && [dict size $jobs] < $parallel} {
+            start {*}[lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+        }
+        after 500
+        foreach tag [dict keys $jobs] {
+            set channel [dict get $jobs $tag channel]
+            dict append jobs $tag text [read $channel]
+            if {[eof $channel]} {
+                fconfigure $channel -blocking 1
+                set failed [catch {close $channel}]
+                dict set results $tag [figures [dict get $jobs $tag folder] $tag $failed]
+                dict unset jobs $tag
+                say "finished $tag"
+            }
+        }
+    }
+    return $results
+}
+
+# Read the figures that a pa run printed
+proc figures {folder tag failed} {
+    set logs [glob -nocomplain -directory [file join $folder spec pa] */command.log]
+    if {[llength $logs] != 1} {
+        error "run $tag left no single command.log under $folder"
+    }
+    set handle [open [lindex $logs 0] r]
+    set text [read $handle]
+    close $handle
+    set values {}
+    foreach {whole name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
+        dict set values $name $value
+    }
+    if {$failed || ![dict size $values]} {
+        say "run $tag failed: see [lindex $logs 0]"
+    }
+    return $values
+}
+
+# Format one figure, or none
+proc value {values name} {
+    expr {[dict exists $values $name] ? [format %.3f [dict get $values $name]] : "none"}
+}
+
+# Write the record and print it
+proc record {name lines} {
+    global root
+    set path [file join $root build records $name.txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    puts [join $lines \n]
+    say "written $path"
+}
+
+# Steps four times longer against the CI sweep, at tt
+proc convergence {} {
+    set results [run_all {
+        {convergence_ci tt {PA_STEP_SCALE=1}}
+        {convergence_long tt {PA_STEP_SCALE=4}}
+    }]
+    set short [dict get $results convergence_ci]
+    set long [dict get $results convergence_long]
+    set lines [list "Sweep convergence at tt: steps of 32 cycles against the CI's 8" \
+        "| Figure | CI sweep | Long steps | Difference | Bound |" "|---|---|---|---|---|"]
+    set outside 0
+    foreach {name bound} {psat_dbm 0.1 de_peak_pct 0.5 de_12db_pct 0.5 onset1_db 0.2 onset2_db 0.2 code1 0 code2 0} {
+        set a [value $short $name]
+        set b [value $long $name]
+        if {$a eq "none" || $b eq "none"} {
+            set difference none
+            incr outside
+        } else {
+            set difference [format %.3f [expr {$b - $a}]]
+            if {abs($difference) > $bound + 1e-9} {
+                incr outside
+            }
+        }
+        lappend lines "| $name | $a | $b | $difference | $bound |"
+    }
+    lappend lines "convergence: $outside figures outside their bounds"
+    record convergence $lines
+    return [expr {$outside > 0}]
+}
+
+# Psat against onset2 with trim2 two codes either side of its trimmed code (DR3)
+proc onset2 {} {
+    set results [run_all {{onset2_trim tt {}} {onset2_trim_hot ss_hot {}}}]
+    set runs {}
+    foreach corner {tt ss_hot} tag {onset2_trim onset2_trim_hot} {
+        set values [dict get $results $tag]
+        foreach name {code1 code2} {
+            if {![dict exists $values $name]} {
+                error "the trim at $corner gave no $name"
+            }
+        }
+        foreach offset {-2 0 2} {
+            set code2 [expr {min(15, max(0, [dict get $values code2] + $offset))}]
+            lappend runs [list onset2_${corner}_$offset $corner \
+                [list "PA_CODES=[dict get $values code1] $code2"]]
+        }
+    }
+    set results [run_all $runs]
+    set lines [list "Psat against onset2, trim2 moved from its trimmed code" \
+        "| Corner | Codes | onset2 (dB) | Psat (dBm) | DE at 12 dB (%) |" "|---|---|---|---|---|"]
+    foreach run $runs {
+        lassign $run tag corner settings
+        set values [dict get $results $tag]
+        lappend lines "| $corner | [string range [lindex $settings 0] 9 end] | [value $values onset2_db] | [value $values psat_dbm] | [value $values de_12db_pct] |"
+    }
+    record onset2 $lines
+    return 0
+}
+
+# Onset against every code at the cold slow and hot fast corners (DR5)
+proc codes {} {
+    set runs {}
+    foreach corner {ss_cold ff_hot} {
+        for {set code 0} {$code <= 15} {incr code} {
+            lappend runs [list codes_${corner}_$code $corner [list "PA_CODES=$code $code"]]
+        }
+    }
+    set results [run_all $runs]
+    set lines [list "Onset back-off against code, both DACs at the same code" \
+        "| Corner | Code | onset1 (dB) | onset2 (dB) |" "|---|---|---|---|"]
+    foreach run $runs {
+        lassign $run tag corner settings
+        set values [dict get $results $tag]
+        lappend lines "| $corner | [lindex [split [lindex $settings 0] =] 1 0] | [value $values onset1_db] | [value $values onset2_db] |"
+    }
+    record codes $lines
+    return 0
+}
+
+# Drain efficiency at 12 dB back-off against main idle (DR1)
+proc idle {} {
+    set runs {}
+    foreach extra {-20 0 20 40 60 80 100} {
+        lappend runs [list idle_$extra ss_hot [list "PA_CODES=8 8" "PA_MAIN_EXTRA_UA=$extra"]]
+    }
+    set results [run_all $runs]
+    set lines [list "Drain efficiency at 12 dB back-off against main idle, ss_hot, code 8" \
+        "| Added replica current (uA) | Main idle (mA) | DE at 12 dB (%) | Psat (dBm) |" "|---|---|---|---|"]
+    foreach run $runs {
+        lassign $run tag corner settings
+        set values [dict get $results $tag]
+        lappend lines "| [lindex [split [lindex $settings 1] =] 1] | [value $values main_idle_ma] | [value $values de_12db_pct] | [value $values psat_dbm] |"
+    }
+    record idle $lines
+    return 0
+}
+
+set commands {convergence onset2 codes idle}
+if {[llength $argv] != 1 || [lsearch -exact $commands [lindex $argv 0]] < 0} {
+    puts stderr "usage: records.tcl [join $commands |]"
+    exit 2
+}
+cd $root
+if {[catch {[lindex $argv 0]} result]} {
+    puts stderr "records: $result"
+    exit 1
+}
+exit $result
