@@ -36,7 +36,7 @@ proc run_all {runs} {
         after 500
         foreach tag [dict keys $jobs] {
             set channel [dict get $jobs $tag channel]
-            dict append jobs $tag text [read $channel]
+            dict set jobs $tag text "[dict get $jobs $tag text][read $channel]"
             if {[eof $channel]} {
                 fconfigure $channel -blocking 1
                 set failed [catch {close $channel}]
@@ -62,8 +62,10 @@ proc figures {folder tag failed} {
     foreach {whole name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
         dict set values $name $value
     }
-    if {$failed || ![dict size $values]} {
-        say "run $tag failed: see [lindex $logs 0]"
+    if {![dict size $values]} {
+        say "run $tag printed no figures: see [lindex $logs 0]"
+    } elseif {$failed} {
+        say "run $tag missed a row or exited non-zero: see [file join $folder spec]"
     }
     return $values
 }

@@ -47,9 +47,11 @@ set lines [split [string trim [read_file $values_path]] \n]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     error "unexpected header in $values_path: [lindex $lines 0]"
 }
+set sources {}
 foreach line [lrange $lines 1 end] {
-    lassign [split $line ,] row where value
+    lassign [split $line ,] row where value unit netlist
     dict set figures $row $where $value
+    dict lappend sources $row $netlist
 }
 
 # Read the open rows
@@ -83,8 +85,8 @@ proc short {value} {
 
 # Write the table
 set table {}
-lappend table "| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |"
-lappend table "|---|---|---|---|---|---|---|---|---|---|"
+lappend table "| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From | Status |"
+lappend table "|---|---|---|---|---|---|---|---|---|---|---|"
 set rows [concat [spec_rows [file join $root signoff kowhai.limits.toml]] [spec_rows [file join $root signoff kowhai.toml]]]
 foreach row $rows {
     set name [dict get $row name]
@@ -128,7 +130,8 @@ foreach row $rows {
     if {[lsearch -exact $pending $name] >= 0} {
         append status ", pending"
     }
-    lappend table "| $name | [dict get $row figure] | [limit $row] | $unit | [join $cells { | }] | $status |"
+    set from [expr {[dict exists $sources $name] ? [join [lsort -unique [dict get $sources $name]] ", "] : ""}]
+    lappend table "| $name | [dict get $row figure] | [limit $row] | $unit | [join $cells { | }] | $from | $status |"
 }
 
 # Replace the block between the markers
