@@ -5,9 +5,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep
+.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -17,7 +17,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.tcl
 test: netlists
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -25,6 +25,29 @@ signoff: netlists
 
 procedure:
 	tclsh design/procedure.tcl
+
+# Core layout, its extraction, and the extraction with parallel fingers merged
+layout: build/layout/kowhai_core.gds build/layout/kowhai_core_merged.spice
+
+# Run Magic in an empty folder of its own, because it reads any .mag file left where it starts
+# Magic crashes without a HOME, so that folder stands in for a missing one.
+build/layout/kowhai_core.gds: layout/core.tcl
+	rm -rf build/layout/magic $@
+	mkdir -p build/layout/magic
+	if [ -n "$$HOME" ]; then mkdir -p "$$HOME"; fi
+	cd build/layout/magic && HOME="$${HOME:-$$PWD}" CORE_GDS=../kowhai_core.gds magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/core.tcl < /dev/null
+	test -s $@
+
+build/extracted/kowhai_core.spice: build/layout/kowhai_core.gds spice/kowhai_core.spice $(NETLISTS)
+	signoff extract signoff/core.toml kowhai_core
+
+build/layout/kowhai_core_merged.spice: build/extracted/kowhai_core.spice layout/merge.tcl
+	tclsh layout/merge.tcl $< $@
+
+# Layout picture for the README, written by KLayout
+doc/core_layout.png: build/layout/kowhai_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # Recorded runs, too long for CI
 convergence: netlists

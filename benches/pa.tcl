@@ -128,6 +128,7 @@ proc sweep_deck {code1 code2 stress_nodes} {
     lappend lines [format "tran 5p %.6e 0 5p" $time]
     lappend lines "let phase = 2*pi*$frequency*time"
     lappend lines "let in_phase = v(rf_out)*cos(phase)" "let quadrature = v(rf_out)*sin(phase)"
+    lappend lines "let cosine = cos(phase)" "let sine = sin(phase)"
     foreach gate $gates {
         lappend lines "let ${gate}_c = v(xpa.$gate)*cos(phase)" "let ${gate}_s = v(xpa.$gate)*sin(phase)"
     }
@@ -143,9 +144,12 @@ proc sweep_deck {code1 code2 stress_nodes} {
         lappend lines "meas tran s${index}_p1 avg i(vpeak1) $window"
         lappend lines "meas tran s${index}_p2 avg i(vpeak2) $window"
         lappend lines "meas tran s${index}_b avg i(vbias) $window"
+        lappend lines "meas tran s${index}_cos avg cosine $window"
+        lappend lines "meas tran s${index}_sin avg sine $window"
         foreach gate $gates {
             lappend lines "meas tran s${index}_${gate}_c avg ${gate}_c $window"
             lappend lines "meas tran s${index}_${gate}_s avg ${gate}_s $window"
+            lappend lines "meas tran s${index}_${gate}_dc avg v(xpa.$gate) $window"
         }
         set time $end
         incr index
@@ -202,8 +206,9 @@ proc sweep {tag code1 code2 thin thick} {
     set index 0
     foreach offset $offsets {
         set names [list s${index}_c s${index}_s s${index}_m s${index}_p1 s${index}_p2 s${index}_b]
+        lappend names s${index}_cos s${index}_sin
         foreach gate $gates {
-            lappend names s${index}_${gate}_c s${index}_${gate}_s
+            lappend names s${index}_${gate}_c s${index}_${gate}_s s${index}_${gate}_dc
         }
         foreach name $names {
             if {![dict exists $values $name]} {
@@ -220,9 +225,13 @@ proc sweep {tag code1 code2 thin thick} {
             main_ma $main peak1_ma $peak1 peak2_ma $peak2 \
             drain_w [expr {1e-3 * $vdd * ($main + $peak1 + $peak2)}] \
             supply_w [expr {1e-3 * $vdd * ($main + $peak1 + $peak2 + $bias)}]]
+        # take out the gate's DC, which the uneven time steps leak into the correlation
         foreach gate $gates {
-            lassign [measure::fundamental [dict get $values s${index}_${gate}_c] \
-                [dict get $values s${index}_${gate}_s]] gate_amplitude gate_phase
+            set level [dict get $values s${index}_${gate}_dc]
+            lassign [measure::fundamental \
+                [expr {[dict get $values s${index}_${gate}_c] - $level * [dict get $values s${index}_cos]}] \
+                [expr {[dict get $values s${index}_${gate}_s] - $level * [dict get $values s${index}_sin]}]] \
+                gate_amplitude gate_phase
             dict set step ${gate}_v $gate_amplitude
             dict set step ${gate}_deg $gate_phase
         }

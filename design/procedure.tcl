@@ -20,6 +20,11 @@ namespace eval procedure {
     # Drain capacitance of nfet_g5v0d10v5 per um at a 3.3 V drain, tt (benches/density.sp)
     variable drain_ff_per_um 0.386
 
+    # Drain capacitance that the drawn core and the wires between blocks add to each cell,
+    # mostly finger-to-finger metal from drain to mid node, from the extracted core at tt
+    # (benches/drain.sp, less the device's own estimate above)
+    variable layout_drain_ff {main 125 peak1 245 peak2 369}
+
     # Cascode density in uA per um of nfet_01v8 against gate voltage at a 0.6 V drain,
     # tt (benches/density.sp): the main's cascode at 2.5 V, the peaks' at 1.9 V
     variable density_gate {0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
@@ -286,6 +291,7 @@ proc procedure::dbm {watts} {
 proc procedure::design {settings} {
     variable cells
     variable drain_ff_per_um
+    variable layout_drain_ff
     dict with settings {}
     set lines [lines [watts $power_dbm] $swing $load]
     set fundamental [expr {$swing / [dict get $lines cell_load]}]
@@ -295,7 +301,7 @@ proc procedure::design {settings} {
     foreach {name cell} $cells {
         set size [size_cell $name $cell $fundamental]
         dict set sizes $name $size
-        lappend drain_f [expr {[dict get $size upper_um] * $drain_ff_per_um * 1e-15}]
+        lappend drain_f [expr {([dict get $size upper_um] * $drain_ff_per_um + [dict get $layout_drain_ff $name]) * 1e-15}]
     }
     set parts [lumped $lines $centre_hz $drain_f]
 

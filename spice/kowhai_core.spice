@@ -15,8 +15,8 @@ xrep_p1 ibias_p1 vss replica w=4.6 nf=2
 xrep_p2 ibias_p2 vss replica w=16 nf=4
 
 * trim DACs, code-8 shifts of 0.43 V (peak-1) and 0.52 V (peak-2) put the gates near 0.33 and 0.16 V
-xdac1 ibias_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac rl=162
-xdac2 ibias_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac rl=197
+xdac1 ibias_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac rl=151.7
+xdac2 ibias_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac rl=186.7
 
 * main bias node decoupling, 2 pF
 xcdec_m ibias_m vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
@@ -26,11 +26,4 @@ xfeed_m ibias_m g_m vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p1 gbias_p1 g_p1 vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p2 gbias_p2 g_p2 vss sky130_fd_pr__res_high_po W=5.73 L=4.3 mult=1 m=1
 
-* estimated wire loads inside the core
-cw_gm g_m vss 15f
-cw_gp1 g_p1 vss 20f
-cw_gp2 g_p2 vss 40f
-cw_dm d_m vss 20f
-cw_dp1 d_p1 vss 25f
-cw_dp2 d_p2 vss 40f
 .ends kowhai_core

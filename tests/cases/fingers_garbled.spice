@@ -1,0 +1,4 @@
+* extracted cell with a finger that lacks its width
+.subckt cell d g vss
+X0 d g vss vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=5.3 as=0.4 ps=2.6 l=0.15
+.ends cell
