@@ -54,6 +54,18 @@ foreach line [lrange $lines 1 end] {
     dict lappend sources $row $netlist
 }
 
+# Name the netlists of a run: the drawn core is simulated from its extraction, and signoff
+# calls a run schematic while any other block stays a schematic
+set drawn [regexp -line {^extracted = "build/layout/kowhai_core_merged.spice"} [read_file [file join $root signoff kowhai.toml]]]
+proc source_name {netlist} {
+    global drawn
+    switch -- $netlist {
+        schematic { return [expr {$drawn ? "extracted core, other blocks schematic" : "schematic"}] }
+        configured { return "procedure" }
+        default { return $netlist }
+    }
+}
+
 # Read the open rows
 set pending {}
 foreach line [split [read_file [file join $root signoff pending]] \n] {
@@ -130,7 +142,7 @@ foreach row $rows {
     if {[lsearch -exact $pending $name] >= 0} {
         append status ", pending"
     }
-    set from [expr {[dict exists $sources $name] ? [join [lsort -unique [dict get $sources $name]] ", "] : ""}]
+    set from [expr {[dict exists $sources $name] ? [join [lmap netlist [lsort -unique [dict get $sources $name]] {source_name $netlist}] ", "] : ""}]
     lappend table "| $name | [dict get $row figure] | [limit $row] | $unit | [join $cells { | }] | $from | $status |"
 }
 

@@ -59,3 +59,71 @@ To bring the nfet_01v8 stress under 1.98 V at tt, vcas_p was lowered from 1.9 to
 stress fell only from 2.16 to 2.08 V, because the peak gates swing to -1.1 V when tt is driven
 at a rated drive set for ss_hot, while Psat fell from 19.2 to 18.1 dBm. The change was undone,
 and the stress stays open.
+
+## Core simulated finger by finger
+
+The first extraction of the drawn core held every finger as a device of its own, 2245 in all,
+and a 50 ns transient of the core alone took 15 minutes. A pa sweep on it would have taken
+longer than the whole CI budget. layout/merge.tcl now merges the parallel fingers of
+signoff's extraction into one device each, with the summed width, finger count, junction areas
+and perimeters, as the schematic gives a multi-finger transistor. That leaves 45 devices and
+every wiring capacitor, and signoff matches the merged netlist against the schematic before it
+simulates it. A pa sweep on the extracted core takes about 30 s at tt.
+
+## Level shift deeper after extraction
+
+The level shifts were drawn as nine units in series, of the schematic's total length. Each
+unit brings its own two heads, so the extracted shift was 5 to 6% larger than the schematic's,
+peak-2's gate bias at code 8 fell from 0.160 to 0.134 V at ss_hot, and the function row fell
+to 16.98 dBm there. LVS compares the summed length, so the schematic now gives the drawn
+length (151.7 and 186.7 um in place of 162 and 197 um), and the extracted gate biases agree
+with the first cut's within 2 mV.
+
+## Drain-to-mid coupling of the drawn cells
+
+On the extracted core the drain efficiency at 12 dB back-off fell from 24.8% to 15.4% at tt.
+The cascode's own drain and mid-node metal, finger next to finger, adds 105 to 320 fF between
+them, so each off peak loads its combiner node through its mid node, and the node coils no
+longer resonate. Removing those three capacitors from the extraction restored 21.6%. A wider
+stripe gap and single rows of upper fingers lowered the coupling by less than 20%, because most
+of it lies between the fingers. The design procedure now adds the drain capacitance that the
+drawn core and the wires between blocks bring (125, 245 and 369 fF, from benches/drain.sp on the
+extracted core at tt) and gives L1 to L3 of 5.001, 3.491 and 1.642 nH in place of 5.752, 4.249
+and 1.88 nH. With them the extracted core gives 27.1% at tt and 20.7% at ss_hot.
+
+## Psat at ss_hot on the extracted core
+
+With the combiner retuned, Psat after the trim was 16.975 dBm at ss_hot, because the trim
+takes both peaks to code 14 and 15 there, which costs about 1.1 dB against code 8. The rated
+drive rule still holds at 0 dBm (0.1 dB of output for 1 dB of drive at code 8). A driver mirror
+of 1:150 in place of 1:120 (about 15 mA at tt) gave 17.01 dBm, and 1:200 only 17.04 dBm while it
+moved onset1 to 10.16 dB, so the driver now runs at 1:150. The margin is small, and the cause
+is the trim running to its end, which the linear input path is meant to remove.
+
+## Linear input path with resized cells, not landed
+
+A reworked input path and resized cells were built as first cuts and run together in the pa
+bench at tt on the schematic. The driver used a 700 um amplifier with source degeneration and
+an output network that holds drv_out stiff, and the splitter gave each arm its own coupler and
+coil with a damped lag node for peak-1. The cells were main 750 um, peak-1 1400 um and peak-2
+13000 um at L 0.18. Each peaking replica was a cascode copy of its cell with a source follower
+that supplied its DAC's current, and the DACs sank 14 + code units into level shifts of 560 and
+249 ohm.
+
+| Figure at tt | Result |
+|---|---|
+| Gate settling after a drive step | 18.3 ns (peak-2), 8.8 ns (peak-1) |
+| Onsets after the trim (codes 5 and 10) | 9.27 and 3.84 dB |
+| Untrimmed onset errors | -1.60 and +0.87 dB |
+| Gate swings at P_rated (main, peak-1, peak-2) | 0.75, 0.45 and 0.55 V |
+| Gate compression at P_rated | 0.48, 2.05 and 1.01 dB |
+| Psat after the trim | 14.9 dBm |
+| Iq | 28.5 mA |
+
+The bias settled and the trim landed both onsets, but Psat fell from 19.3 to 14.9 dBm. Peak-1's
+gate reached only 0.45 V against the 0.85 V that its cell was sized for, so the peaks drew 6 and
+7 mA at P_rated where 19 and 30 mA were needed, and the main ran into its knee. Ideal shorts for
+the second and third harmonic on every gate raised Psat by only 0.2 dB. A rated drive of +3 dBm
+gave 16.8 dBm with 3.1 dB of compression on peak-1's gate, and the trim then ran peak-2 to code
+15 (onset2 at 4.86 dB). The splitter has to be designed again around the larger gates, within the
+driver's power, before these cells can replace the first cut. The first cut stays.
