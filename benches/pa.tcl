@@ -295,7 +295,7 @@ proc held {code1 code2} {
         }
     }
     set psat [measure::dbm [dict get [measure::step_at $steps $rated] pout_w]]
-    figure main_idle_ma [dict get [lindex $steps 0] main_ma]
+    figure main_low_ma [dict get [lindex $steps 0] main_ma]
     figure psat_dbm $psat
     figure de_peak_pct [measure::largest [measure::efficiencies $steps]]
     figure de_12db_pct [measure::efficiency_at $steps [expr {$psat - 12.0}]]

@@ -173,12 +173,12 @@ proc idle {} {
         lappend runs [list idle_$extra ss_hot [list "PA_CODES=8 8" "PA_MAIN_EXTRA_UA=$extra"]]
     }
     set results [run_all $runs]
-    set lines [list "Drain efficiency at 12 dB back-off against main idle, ss_hot, code 8" \
-        "| Added replica current (uA) | Main idle (mA) | DE at 12 dB (%) | Psat (dBm) |" "|---|---|---|---|"]
+    set lines [list "Drain efficiency at 12 dB back-off against the main's bias, ss_hot, code 8" \
+        "| Added replica current (uA) | Main current at P_rated - 20 dB (mA) | DE at 12 dB (%) | Psat (dBm) |" "|---|---|---|---|"]
     foreach run $runs {
         lassign $run tag corner settings
         set values [dict get $results $tag]
-        lappend lines "| [lindex [split [lindex $settings 1] =] 1] | [value $values main_idle_ma] | [value $values de_12db_pct] | [value $values psat_dbm] |"
+        lappend lines "| [lindex [split [lindex $settings 1] =] 1] | [value $values main_low_ma] | [value $values de_12db_pct] | [value $values psat_dbm] |"
     }
     record idle $lines
     return 0

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work started, from the requirements and the plan alone.
-Each finding below gives the failing case that was shown, its severity, the fix that the plan
-carries, and the test or run that covers it now.
-A finding whose test has not been built or run says so. Figures are from the schematic in the
-signoff run of signoff/kowhai.toml unless they say otherwise.
+The plan was reviewed before design work started, from the requirements and the plan alone,
+and the first cut was reviewed again from its measured figures. Each finding below gives the
+failing case that was shown, its severity, the fix that the plan carries, and the test or run
+that covers it now. A finding whose test has not been built or run says so. Figures are from
+the run of signoff/kowhai.toml in CI, in which the drawn core is simulated from its extraction
+and the other blocks from their schematics, unless they say otherwise. Recorded runs are make
+targets, and their results are in README.md.
 
 First review of the plan
 ------------------------
@@ -24,17 +26,17 @@ First review of the plan
      - A 6 mA main idle keeps the main in class A at 12 dB back-off, so DE there is 12 to 18%
        at ss_hot.
      - Main idle 2 mA at tt and at most 2.6 mA at any corner, peaks below 0.1 mA.
-     - pa de_12db at every corner (met, 19.2% at ss_hot). Own rows main_idle, peak1_idle and
+     - pa de_12db at every corner (met, 20.6% at ss_hot). Own rows main_idle, peak1_idle and
        peak2_idle from the quiescent bench at every corner: the peaks are met, the main is
-       2.06 mA at tt but 2.86 mA at ff_hot and stays open. The recorded sweep of de_12db
-       against main idle has not been run.
+       2.07 mA at tt but 2.98 mA at ff_hot and stays open. The sweep of de_12db against main
+       idle is the recorded run `make idle-sweep`.
    * - DR2
      - serious
      - A constant-gm reference makes the class-C depth drift 14 to 48% with temperature, which
        moves onset2 late at ss_hot and fails function there.
      - Op-amp-free bandgap, level shifts that are V_BG times a ratio of res_high_po, PTAT
        driver bias, peaking replicas near their cells' crest density at onset.
-     - tran (function) at every corner, met with 18.2 dBm at ss_hot. The untrimmed onset errors
+     - tran (function) at every corner, met with 18.0 dBm at ss_hot. The untrimmed onset errors
        are printed at every corner by pa. The bias bench prints each gate bias at codes 0, 8
        and 15 at every corner, which covers -40, 27 and 85 C.
    * - DR3
@@ -44,8 +46,8 @@ First review of the plan
      - The procedure solves the lossy network at both capacitor corners, peak-2 carries 1.3
        times its share, P_rated is frozen at ss_hot with 1 dB of overdrive.
      - The procedure prints Psat and each cell's load at both capacitor corners. pa at ss_cold
-       and ss_hot (Psat 18.8 and 17.1 dBm). The recorded run with trim2 forced to 8 plus and
-       minus 2 has not been run.
+       and ss_hot (Psat 18.7 and 17.0 dBm). Psat against onset2 with trim2 moved two codes
+       either side is the recorded run `make onset2-sweep`.
    * - DR4
      - serious
      - At ff_hot peak-2's gate bias would have to go below the DAC sink's headroom, and an off
@@ -54,8 +56,8 @@ First review of the plan
        separate decoupled vcas_m, vcas_p and vcas_d, the 1.98 V rule up to P_rated + 3 dB.
      - The bias bench at every corner with own rows sink_headroom_code8 and
        sink_headroom_code15, and the pa bench's largest terminal-pair voltage (own row
-       nfet_stress). All three are open: 0.086 V at code 8 at ff_hot, top codes unusable, and
-       2.33 V of stress at ff_hot.
+       nfet_stress). All three are open: 0.094 V at code 8 at ff_hot, the top codes unusable,
+       and 2.40 V of stress at ff_hot.
    * - DR5
      - serious
      - A binary DAC is linear in volts while the onset moves as 20 log of the depth, so the
@@ -64,34 +66,39 @@ First review of the plan
        that accepts flat tails and targets beyond either end.
      - tests/test_trim.tcl: a known onset curve, the same curves with the cells exchanged, flat
        and falling tails, a target beyond each end, and a missing and six garbled captures.
-       The bench printing the onset against code at ss_cold and ff_hot is not built.
+       The onset against every code at ss_cold and ff_hot is the recorded run
+       `make code-sweep`.
    * - DR6
      - serious
      - A wide main g5v0d10v5 under a shared low vcas puts 0.35 to 0.4 pF on node 1, so DE at
        12 dB back-off at 2.2 GHz falls to 13.5%.
      - vcas_m near 2.5 V, at most 0.35 pF on node 1, the combiner centred near 2.3 GHz.
-     - The procedure prints the passive efficiency from 2.2 to 2.6 GHz with ideal currents and
-       estimated drain capacitance (58% at 12 dB back-off at 2.2 GHz). The model's band row is
-       not built.
+     - The drain bench prints each cell's drain capacitance on the extracted core (own row
+       main_drain_cap, 342 fF at tt and 355 fF at ss_hot, open there). The procedure absorbs
+       the extracted drain capacitance into L1 to L3 and prints the passive efficiency from 2.2
+       to 2.6 GHz with ideal currents (53% at 12 dB back-off at 2.2 GHz). The model's band row
+       is not built.
    * - DR7
      - serious
      - Thirteen pa runs of five sweeps at 90 s, and more when extracted, overrun the CI budget.
      - One sweep at code 8 plus one confirming sweep, a non-uniform drive grid, gate feeds below
        2 ns, at most 60 s a sweep at tt, faults on short benches.
-     - Every bench is timed at tt in README.md (51 s a pa sweep). The whole CI is to be timed
-       again once the core is extracted.
+     - Every bench is timed at tt in README.md (about 30 s a pa sweep on the extracted core,
+       whose parallel fingers are merged for simulation). The whole CI is timed in README.md.
    * - DR8
      - minor
      - K is judged at the quiescent point, where the peaks' transconductance is far below its
        value at P_rated, and a shared vcas couples the cells into the driver.
      - Separate, locally decoupled vcas lines, and an own ac run with the peaks biased on.
-     - The ac bench gives K above 700 at every corner at the quiescent point. The run with the
-       peaks biased on and the FFT at P_rated for non-harmonic lines are not built.
+     - The ac_on bench holds both peaking gates at 0.7 V and gives K above 1 at every corner
+       (own row stability_peaks_on). The spectrum bench takes the largest non-harmonic line up
+       to 12.5 GHz at P_rated (own row spurs, at most -50 dBc).
    * - DR9
      - minor
      - A kind-analog configuration cannot include the locked limits, which set kind models.
      - Every locked row stays in signoff/kowhai.toml, and signoff/core.toml keeps its own limits.
-     - Not run yet, because the core is not drawn.
+     - `signoff run signoff/core.toml` passes its lock check in CI, with a note that its limits
+       are its own.
 
 Second review of the plan
 -------------------------
@@ -119,3 +126,95 @@ Second review of the plan
      - de_12db_error_pts is the absolute difference between model and transistors at the same
        corner and codes, tested with unequal values in both orders.
      - Not built: the rule stands in the pending row of model_agreement.
+
+Review of the first cut, and of the plan's revision
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - FC1
+     - serious
+     - At P_rated the gates are 3.4 to 3.7 dB (peak-1 4.6 to 5.0 dB) below their small-signal
+       lines, the trim runs code2 to 15, and the trim costs 0.9 to 1.2 dB of Psat.
+     - Driver and splitter keep each gate within 1 dB of its line at P_rated at every corner.
+     - Own row gate_compression from pa at every corner (4.2 to 5.3 dB, open), with
+       psat_code8_dbm printed beside psat_dbm. A linear input path was built and landed each
+       gate within 2.1 dB at tt, but Psat fell to 14.9 dBm and it is not landed (see
+       doc/failures.md).
+   * - FC2
+     - serious
+     - Each gbias node is fed through 150 to 180 kohm into about 8 pF, so the peaks' bias sags
+       during a sweep and four times longer steps move Psat by 0.28 dB.
+     - Gate-bias nodes settle within 5 mV in 20 ns after a drive step.
+     - Own row bias_settle from the settle bench at every corner (63 to 81 ns, open). The run
+       with four times longer steps is `make convergence`. A stiff DAC settled in 18 ns with
+       the resized cells and is not landed.
+   * - FC3
+     - serious
+     - Code 8 puts onset1 1.7 to 2.5 dB and onset2 4.7 to 5.2 dB early, and the trim picks codes
+       12 to 15 everywhere.
+     - Code 8 lands each onset within 1 dB at tt.
+     - Own rows onset1_centred and onset2_centred at tt (2.5 and 5.8 dB, open), code1_range and
+       code2_range at every corner and under mismatch (codes 14 and 15, open).
+   * - FC4
+     - serious
+     - nfet_01v8 stress up to 2.33 V, main idle 2.86 mA at ff_hot, peak-2 bias below the sink's
+       headroom at code 15.
+     - Swing ceilings (RV2), replica matched to the cell's drain, peak-2 sized for the floor
+       (RV1).
+     - Own rows nfet_stress, main_idle and sink_headroom at every corner, all open.
+   * - FC5
+     - minor
+     - All eight schematics are grids of net labels with no wire.
+     - Schematics drawn as circuits, wires on the signal path, labels for rails, bias and ports.
+     - driver and combiner, which changed, are drawn as circuits. The other six are not drawn
+       yet and stand in signoff/pending.
+   * - FC6
+     - minor
+     - bias_gen has feedback loops and only its start-up is shown.
+     - Loop stability of bias_gen shown at every corner.
+     - The loop bench breaks the PTAT and the Vbe-current loop at a mirror gate and prints the
+       loop gain and phase margin at every corner (own rows ptat_margin and ctat_margin). Both
+       loops stay below 0 dB at every frequency, so neither has a crossover.
+   * - RV1
+     - serious
+     - With linear gates the DAC floor caps peak-2's swing near 0.5 V, and a 3250 um peak-2
+       runs short at ss_hot.
+     - Peak-2 sized for 0.15 to 0.2 V of crest overdrive at ss_hot at a swing near 0.6 V.
+     - psat at ss_hot after trim (17.0 dBm), the sink_headroom rows and the code rows. A 13 mm
+       peak-2 was built with the linear input path and is not landed.
+   * - RV2
+     - serious
+     - Linear gates pass 3 dB of overdrive on to the gates, which puts 2.4 to 2.5 V across the
+       main's and peak-1's nfet_01v8 at ff_hot.
+     - Swing ceilings from the stress rule at ff_hot and P_rated + 3 dB.
+     - nfet_stress at every corner up to P_rated + 3 dB (2.40 V at ff_hot, open).
+   * - RV3
+     - serious
+     - Holding each gate's phase by damping alone needs more power than the driver has.
+     - Shrink the gates' change of capacitance first, then damp, with the driver sized at
+       ss_cold.
+     - Own row gate_phase from pa at every corner (10.6 to 25.9 deg, open), and ampm (stretch).
+   * - RV4
+     - minor
+     - The block currents already sum to 30.2 mA, and stiff bias nodes add more.
+     - Iq budget 35 mA at tt with each share named.
+     - iq, iq_mismatch and the own row iq_budget (35 mA at tt), all met.
+   * - RV5
+     - minor
+     - The plan allowed 40 minutes of CI against the specification's 30.
+     - CI at most 30 minutes, the convergence run a recorded make target.
+     - The CI time recorded in README.md, and `make convergence`.
+   * - RV6
+     - minor
+     - The revision left the main idle at ff (2.65 to 2.86 mA) unaddressed.
+     - Bring the main replica's drain to the voltage that the cell's lower device sees.
+     - main_idle at every corner (2.98 mA at ff_hot, open). A replica that copies the cell's
+       cascode gave 2.36 mA at ff_hot with the resized cells and is not landed.

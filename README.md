@@ -22,12 +22,14 @@ bias_gen --+ vcas_d  +- vcas_m, vcas_p                                          
 
 ## Results
 
-Every figure in this table comes from the schematic: the leaf netlists that xschem writes, with
-the kit's junction areas and the estimated wire loads of the SPICE levels. It was made by
-`signoff run signoff/kowhai.toml` in `.ci/run` on the first cut. No figure comes from the
-extracted core or from the cell model yet, because neither exists. The trimmed rows use the codes
-that the trim procedure picked in the same run. Rows marked pending are listed, with their
-reasons, in signoff/pending.
+The output core (three cells, their replicas and gate feeds, and both trim DACs) is drawn in
+Magic and every row below is judged with that core simulated from its extraction. The driver,
+splitter, bias generator and combiner are simulated from the leaf netlists that xschem writes,
+with the kit's junction areas and the estimated wire loads between blocks. The table was made by
+`signoff run signoff/kowhai.toml` in `.ci/run` and written by doc/results.tcl from that run's
+values. No figure comes from the cell model yet, because it is not built. The trimmed rows use
+the codes that the trim procedure picked in the same run. Rows marked pending are listed, with
+their reasons, in signoff/pending. The last column names the netlists of each figure.
 
 <!-- results: written by doc/results.tcl from build/signoff/kowhai/spec/values.csv -->
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
@@ -67,8 +69,14 @@ reasons, in signoff/pending.
 <!-- end of results -->
 
 The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It was chosen so that
-ss_hot at code 8 runs about 1 dB into saturation (17.6 dBm at -2 dBm, 18.2 dBm at 0 dBm and
-18.4 dBm at +2 dBm of drive), and it is frozen in benches/rated.inc.
+ss_hot at code 8 runs about 1 dB into saturation, and it is frozen in benches/rated.inc. On the
+extracted core ss_hot at code 8 gives 17.76 dBm at -2 dBm, 18.14 dBm at 0 dBm and 18.34 dBm at
++3 dBm of drive, 1.5 dB below its small-signal line at P_rated.
+
+The peaking biases are still the first cut's. The trim runs both codes to 14 and 15 at every
+corner, which costs about 1.1 dB of Psat against code 8 (psat_code8_dbm is printed beside
+psat_dbm), and onset2 stays 7.7 to 8.4 dB below P_rated. doc/failures.md records the linear input
+path and resized cells that were built to fix this and why they are not in the product yet.
 
 ## Ports
 
@@ -87,12 +95,12 @@ apply to it.
 
 ## Running
 
-You need ngspice 45, xschem, Tcl 8.6, GNU make, the sky130A PDK under `$PDK_ROOT`, and
+You need ngspice 45, xschem, Magic, Tcl 8.6, GNU make, the sky130A PDK under `$PDK_ROOT`, and
 `signoff`, the project's tested sign-off tool. Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Netlists every leaf from its schematic and runs `signoff run` on every configuration in signoff/. This is the main job. |
+| `make signoff` | Netlists every leaf from its schematic, draws the core, extracts it, and runs `signoff run` on every configuration in signoff/. This is the main job. |
 | `make test` | Netlists every leaf and runs the own tests (tests/run.tcl), which end with a line `tests: N passed, N failed`. |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -101,25 +109,114 @@ something failed that is not. `.ci/run` installs the packages it needs, runs bot
 prints signoff/pending.
 
 While you design, run one bench at one corner, for example
-`signoff sim signoff/kowhai.toml pa --corner tt`. The design procedure prints the combiner, the
-cell sizes and the lossy network with `make procedure`, and the known answer with
+`signoff sim signoff/kowhai.toml pa --corner tt`, after `make layout`. Add `--schematic` to
+simulate the core from its schematic instead. The design procedure prints the combiner, the cell
+sizes and the lossy network with `make procedure`, and the known answer with
 `tclsh design/procedure.tcl --lines-only --power-dbm 22 --swing 1 --load 25`.
+
+## Layout
+
+layout/core.tcl draws kowhai_core with the kit's device generators, and `make layout` writes
+build/layout/kowhai_core.gds. Every size and count is in the table at the top of the script.
+Each cell is a stack of lower rows under its upper row, with met3 stripes that carry the drain
+and source currents. The stripes are sized for each cell's peak current at the kit's limits for
+85 C, and the rule is written in the script. Each replica sits beside its cell's first lower
+row in the same orientation. The DAC unit sources are interleaved in one row with two dummies at
+each end, and the level-shift units stand in one array with a dummy at each end. Every port is
+labelled on metal in the top cell.
+
+![kowhai_core](doc/core_layout.png)
+
+The picture is written by layout/png.py (`make doc/core_layout.png`), which is Python because
+KLayout, which draws it, has no Tcl binding. signoff/core.toml checks the core alone: zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its area
+(90415 um2 against 120000 um2).
+
+signoff's extraction keeps every finger as a device of its own, which makes a pa sweep take
+about 30 minutes. `make layout` therefore also runs `signoff extract` and layout/merge.tcl,
+which merges parallel fingers into one device of the summed width and finger count, as the
+schematic gives a multi-finger transistor, and keeps every wiring capacitor.
+signoff/kowhai.toml gives that netlist as the core's extraction, and signoff matches it against
+the schematic before every run.
 
 ## Benches
 
 | Bench | What it runs | Time at tt |
 |---|---|---|
-| procedure | Known answer of the design procedure | 1.6 s |
-| tran | kowhai_pa at P_rated, code 8, 12.5 ns | 10.3 s |
-| pa | A sweep at code 8, the trim from the three rail currents, and a confirming sweep (25 drive steps each) | 104 s (51 s a sweep) |
-| ac | S-parameters at the quiescent point, K from 0.1 to 10 GHz | 2.7 s |
-| quiescent | Idle currents from a 200 ns transient | 2.9 s |
-| startup | Main idle after a 1 us supply ramp from 0 V against a copy with the reference forced on | 14.7 s |
-| bias | Peaking gate biases at codes 0, 8 and 15 | 4.1 s |
+| procedure | Known answer of the design procedure | 1.2 s |
+| tran | kowhai_pa at P_rated, code 8, 12.5 ns | 38 s |
+| pa | A sweep at code 8, the trim from the three rail currents, a confirming sweep and, when an onset is outside its window, one corrective sweep (25 drive steps each) | 125 s (25 to 33 s a sweep) |
+| ac | S-parameters at the quiescent point, K from 0.1 to 10 GHz | 37 s |
+| ac_on | The same with both peaking gates held at 0.7 V through 10 uH | 37 s |
+| spectrum | 96 cycles at P_rated after 20 ns, largest non-harmonic line up to 12.5 GHz | 62 s |
+| quiescent | Idle currents from a 200 ns transient | 40 s |
+| startup | Main idle after a 1 us supply ramp from 0 V against a copy with the reference forced on | 45 s |
+| bias | Peaking gate biases at codes 0, 8 and 15 | 39 s |
+| settle | Peaking gate biases after a step of drive from none to P_rated | 77 s |
+| loop | bias_gen's PTAT and Vbe-current loops, each broken at a mirror gate | 39 s |
+| drain | Each cell's drain capacitance at rest | 40 s |
 | density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
 
-The times are wall-clock times of `signoff sim` at tt on one thread. The whole of `.ci/run` on
-a fresh clone took 235 s on 8 cores, of which `signoff run` took 228 s.
+The times are wall-clock times of `signoff sim` at tt on one thread. Each run that simulates the
+core first spends about 34 s matching its merged extraction against the schematic, so ac, for
+example, takes 2.8 s with `--schematic`. The whole of `.ci/run` on a fresh clone took T_CI on 8
+cores, of which `make signoff` took T_SIGNOFF.
+
+## Recorded runs
+
+These runs are too long for CI. Each is a make target that runs the pa bench through
+`signoff sim` and writes its table to build/records/. The tables below are from the runs on the
+design as it is now, with the core extracted.
+
+### Onset against code
+
+`make code-sweep` holds both DACs at one code, with no trim, at ss_cold and ff_hot. The table
+gives each onset back-off at five codes, the span either side of code 8, and the largest step
+below and above code 4.
+
+| Corner | Onset | Code 0 | Code 4 | Code 8 | Code 12 | Code 15 | Earlier than code 8 | Later than code 8 | Step, codes 0 to 4 | Step, codes 4 to 15 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | onset1 (dB) | 17.01 | 13.98 | 12.34 | 10.87 | 10.07 | 4.67 | 2.27 | 0.85 | 0.50 |
+| ss_cold | onset2 (dB) | 14.69 | 11.92 | 10.14 | 8.73 | 7.99 | 4.54 | 2.15 | 0.95 | 0.53 |
+| ff_hot | onset1 (dB) | 16.53 | 13.78 | 11.86 | 10.18 | 9.28 | 4.67 | 2.59 | 0.90 | 0.55 |
+| ff_hot | onset2 (dB) | 13.15 | 10.39 | 8.95 | 8.49 | 8.38 | 4.20 | 0.57 | 0.87 | 0.51 |
+
+Every step meets its budget (1 dB below code 4, 0.6 dB above), and every span meets its own but
+the later span of peak-2 at ff_hot, which stops at 0.57 dB because peak-2's gate bias falls into
+the DAC sink's headroom.
+
+### Drain efficiency against the main's bias
+
+`make idle-sweep` adds current to the main replica at ss_hot with both codes at 8. Without it
+the main idles at 1.61 mA there (quiescent bench). The bench reports the main's rail current at
+the lowest drive step, P_rated - 20 dB, which follows its idle.
+
+| Added replica current (uA) | Main current at P_rated - 20 dB (mA) | DE at 12 dB back-off (%) | Psat (dBm) |
+|---|---|---|---|
+| -20 | 1.78 | 22.2 | 18.05 |
+| 0 | 3.18 | 22.0 | 18.14 |
+| 20 | 4.28 | 21.5 | 18.19 |
+| 40 | 5.21 | 21.0 | 18.22 |
+| 60 | 6.01 | 20.5 | 18.24 |
+| 80 | 6.75 | 19.9 | 18.26 |
+| 100 | 7.42 | 19.3 | 18.28 |
+
+### Psat against onset2
+
+`make onset2-sweep` runs the trim at tt and ss_hot and then holds trim2 two codes either side of
+the code it picked. The trim picks code 15 for both peaks at both corners, so only the side below
+it can be run.
+
+| Corner | Codes | onset2 (dB) | Psat (dBm) | DE at 12 dB back-off (%) |
+|---|---|---|---|---|
+| tt | 15, 13 | 8.18 | 19.46 | 27.2 |
+| tt | 15, 15 | 8.00 | 19.38 | 27.0 |
+| ss_hot | 15, 13 | 8.48 | 17.09 | 20.8 |
+| ss_hot | 15, 15 | 8.35 | 17.01 | 20.6 |
+
+### Sweep convergence
+
+CONVERGENCE
 
 ## Production trim
 
@@ -141,10 +238,11 @@ A missing or garbled capture stops the trim with an error.
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf schematics and symbols, and netlist.tcl, which writes each leaf's subcircuit |
-| spice/ | kowhai_core and kowhai_pa, with the estimated wire loads |
+| spice/ | kowhai_core and kowhai_pa, with the estimated wire loads between blocks |
+| layout/ | core.tcl (the core in Magic), merge.tcl (merged extraction) and png.py (layout picture) |
 | design/ | The design procedure |
 | trim/ | The production trim |
-| benches/ | ngspice decks and the Tcl of the pa bench |
-| signoff/ | kowhai.toml, the copy of the locked limits, and pending |
-| tests/ | Own tests, with their inputs in tests/cases/ |
-| doc/ | design_review.rst, failures.md and results.tcl |
+| benches/ | ngspice decks, the Tcl of the pa and loop benches, and records.tcl for the recorded runs |
+| signoff/ | kowhai.toml, core.toml, the copy of the locked limits, and pending |
+| tests/ | Own tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design_review.rst, failures.md, results.tcl and the layout picture |

@@ -5,3 +5,6 @@ capture_no_onset.csv are written by captures.tcl (`tclsh tests/cases/captures.tc
 captures and hierarchy.spice are written by hand, each with one fault or one structure that a
 test needs. netlist_with_core.spice, also written by hand, stands for a netlist that already
 defines the core, as the extracted one does.
+fingers.spice, fingers_garbled.spice and fingers_multiple.spice, written by hand, stand for
+extracted netlists: parallel fingers in both orientations, a finger without its width, and a
+device that already has fingers.
