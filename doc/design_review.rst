@@ -154,8 +154,9 @@ Review of the first cut, and of the plan's revision
        during a sweep and four times longer steps move Psat by 0.28 dB.
      - Gate-bias nodes settle within 5 mV in 20 ns after a drive step.
      - Own row bias_settle from the settle bench at every corner (63 to 81 ns, open). The run
-       with four times longer steps is `make convergence`. A stiff DAC settled in 18 ns with
-       the resized cells and is not landed.
+       with four times longer steps is `make convergence`, which still moves Psat by 0.30 dB
+       and peak DE by 0.79 points. A stiff DAC settled in 18 ns with the resized cells and is
+       not landed.
    * - FC3
      - serious
      - Code 8 puts onset1 1.7 to 2.5 dB and onset2 4.7 to 5.2 dB early, and the trim picks codes

@@ -29,44 +29,63 @@ with the kit's junction areas and the estimated wire loads between blocks. The t
 `signoff run signoff/kowhai.toml` in `.ci/run` and written by doc/results.tcl from that run's
 values. No figure comes from the cell model yet, because it is not built. The trimmed rows use
 the codes that the trim procedure picked in the same run. Rows marked pending are listed, with
-their reasons, in signoff/pending. The last column names the netlists of each figure.
+their reasons, in signoff/pending. The column From names the netlists of each figure.
 
 <!-- results: written by doc/results.tcl from build/signoff/kowhai/spec/values.csv -->
-| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| kat_ropt | procedure.ropt_ohm | ≥ 9.3753, ≤ 9.5647 | ohm | 9.464 |  |  |  |  | met |
-| kat_z14 | procedure.z14_ohm | ≥ 45.738, ≤ 46.662 | ohm | 46.19 |  |  |  |  | met |
-| kat_z23 | procedure.z23_ohm | ≥ 28.116, ≤ 28.684 | ohm | 28.38 |  |  |  |  | met |
-| kat_z34 | procedure.z34_ohm | ≥ 22.869, ≤ 23.331 | ohm | 23.06 |  |  |  |  | met |
-| function_typical | tran.pout_dbm | ≥ 17 | dBm | 20.08 |  |  |  |  | met |
-| function | tran.pout_dbm | ≥ 17 | dBm | 20.08 | 19.89 | 18.16 | 21.33 | 19.54 | met |
-| psat | pa.psat_dbm | ≥ 17 | dBm | 19.28 | 18.83 | 17.12 | 20.61 | 18.95 | met |
-| de_peak | pa.de_peak_pct | ≥ 30 | % | 43.3 | 43.22 | 36.36 | 46.23 | 38.2 | met |
-| de_12db | pa.de_12db_pct | ≥ 18 | % | 24.84 | 23.74 | 19.23 | 27.83 | 22.86 | met |
-| onset1 | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.733 | 9.901 | 9.765 | 9.396 | 9.677 | met |
-| onset2 | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 7.266 | 6.528 | 7.006 | 7.226 | 8.173 | missed, pending |
-| onset1_untrimmed | pa.onset1_error_untrimmed_db | reported | dB | 2.048 | 2.465 | 2.316 | 2.256 | 2.136 | reported |
-| onset2_untrimmed | pa.onset2_error_untrimmed_db | reported | dB | 4.896 | 5.166 | 4.677 | 4.961 | 5.179 | reported |
-| gain | ac.gain_db | ≥ 12 | dB | 21.37 | 20.64 | 16.97 | 26.73 | 23.11 | met |
-| stability | ac.k_min | ≥ 1 |  | 1990 | 3139 | 4415 | 729.5 | 885.5 | met |
-| iq | quiescent.iq_ma | ≤ 45 | mA | 14.74 |  |  |  |  | met |
-| startup | startup.bias_ratio | ≥ 0.95, ≤ 1.05 |  | 1 | 1 | 1 | 1 | 1 | met |
-| de_12db_band | model.de_12db_band_pct | ≥ 14 | % |  |  |  |  |  | not built, pending |
-| model_agreement | model.de_12db_error_pts | ≤ 3 | pts |  |  |  |  |  | not built, pending |
-| onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.667 to 9.85 over 8 samples |  |  |  |  | met |
-| onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 6.611 to 7.598 over 8 samples |  |  |  |  | missed, pending |
-| de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 24.43 to 24.91 over 8 samples |  |  |  |  | met |
-| iq_mismatch | quiescent.iq_ma | ≤ 45 | mA | 12.44 to 16.01 over 8 samples |  |  |  |  | met |
-| de_12db_stretch | pa.de_12db_pct | ≥ 25 | % | 24.84 | 23.74 | 19.23 | 27.83 | 22.86 | stretch, missed, pending |
-| ampm | pa.ampm_deg | ≤ 10 | deg | 7.138 | 11.74 | 16.46 | 10.94 | 9.571 | stretch, missed, pending |
-| main_idle | quiescent.main_idle_ma | ≥ 1.0, ≤ 2.6 | mA | 2.06 | 1.635 | 1.633 | 2.645 | 2.865 | missed, pending |
-| peak1_idle | quiescent.peak1_idle_ma | ≤ 0.1 | mA | 0.001043 | 0.0001749 | 0.003323 | 0.0002015 | 0.004865 | met |
-| peak2_idle | quiescent.peak2_idle_ma | ≤ 0.1 | mA | 0.0001013 | 8.556e-06 | 0.0005903 | 5.29e-06 | 0.0009215 | met |
-| nfet_stress | pa.nfet_stress_v | ≤ 1.98 | V | 2.156 | 1.911 | 2.066 | 2.185 | 2.334 | missed, pending |
-| thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 7.063 | 6.563 | 6.253 | 7.968 | 7.669 | met |
-| sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1598 | 0.2719 | 0.1601 | 0.1559 | 0.08568 | missed, pending |
-| sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.05469 | 0.1026 | 0.06037 | 0.04712 | 0.04337 | missed, pending |
+| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| kat_ropt | procedure.ropt_ohm | ≥ 9.3753, ≤ 9.5647 | ohm | 9.464 |  |  |  |  | procedure | met |
+| kat_z14 | procedure.z14_ohm | ≥ 45.738, ≤ 46.662 | ohm | 46.19 |  |  |  |  | procedure | met |
+| kat_z23 | procedure.z23_ohm | ≥ 28.116, ≤ 28.684 | ohm | 28.38 |  |  |  |  | procedure | met |
+| kat_z34 | procedure.z34_ohm | ≥ 22.869, ≤ 23.331 | ohm | 23.06 |  |  |  |  | procedure | met |
+| function_typical | tran.pout_dbm | ≥ 17 | dBm | 20.14 |  |  |  |  | extracted core, other blocks schematic | met |
+| function | tran.pout_dbm | ≥ 17 | dBm | 20.14 | 19.71 | 18.03 | 21.63 | 19.81 | extracted core, other blocks schematic | met |
+| psat | pa.psat_dbm | ≥ 17 | dBm | 19.38 | 18.72 | 17.01 | 21.06 | 19.19 | extracted core, other blocks schematic | met |
+| de_peak | pa.de_peak_pct | ≥ 30 | % | 44.64 | 43.85 | 36.56 | 49.54 | 40.31 | extracted core, other blocks schematic | met |
+| de_12db | pa.de_12db_pct | ≥ 18 | % | 27.01 | 24.83 | 20.63 | 30.86 | 24.99 | extracted core, other blocks schematic | met |
+| onset1 | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.53 | 10.07 | 9.736 | 9.49 | 9.467 | extracted core, other blocks schematic | met |
+| onset2 | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 8.002 | 7.992 | 8.352 | 7.668 | 8.372 | extracted core, other blocks schematic | missed, pending |
+| onset1_untrimmed | pa.onset1_error_untrimmed_db | reported | dB | 2.532 | 2.841 | 2.494 | 2.99 | 2.364 | extracted core, other blocks schematic | reported |
+| onset2_untrimmed | pa.onset2_error_untrimmed_db | reported | dB | 5.793 | 6.644 | 5.895 | 5.637 | 5.446 | extracted core, other blocks schematic | reported |
+| gain | ac.gain_db | ≥ 12 | dB | 23.18 | 23.11 | 18.96 | 28.28 | 24.66 | extracted core, other blocks schematic | met |
+| stability | ac.k_min | ≥ 1 |  | 173.5 | 243.1 | 376 | 68.17 | 104.4 | extracted core, other blocks schematic | met |
+| iq | quiescent.iq_ma | ≤ 45 | mA | 17.81 |  |  |  |  | extracted core, other blocks schematic | met |
+| startup | startup.bias_ratio | ≥ 0.95, ≤ 1.05 |  | 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
+| de_12db_band | model.de_12db_band_pct | ≥ 14 | % |  |  |  |  |  |  | not built, pending |
+| model_agreement | model.de_12db_error_pts | ≤ 3 | pts |  |  |  |  |  |  | not built, pending |
+| onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.4 to 9.685 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 7.486 to 8.295 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 26.81 to 27.22 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| iq_mismatch | quiescent.iq_ma | ≤ 45 | mA | 14.92 to 19.3 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| de_12db_stretch | pa.de_12db_pct | ≥ 25 | % | 27.01 | 24.83 | 20.63 | 30.86 | 24.99 | extracted core, other blocks schematic | stretch, missed, pending |
+| ampm | pa.ampm_deg | ≤ 10 | deg | 7.977 | 7.737 | 12.37 | 17.18 | 14.53 | extracted core, other blocks schematic | stretch, missed, pending |
+| main_idle | quiescent.main_idle_ma | ≥ 1.0, ≤ 2.6 | mA | 2.066 | 1.615 | 1.607 | 2.769 | 2.975 | extracted core, other blocks schematic | missed, pending |
+| peak1_idle | quiescent.peak1_idle_ma | ≤ 0.1 | mA | 0.001193 | 0.0001497 | 0.003272 | 0.0003199 | 0.006295 | extracted core, other blocks schematic | met |
+| peak2_idle | quiescent.peak2_idle_ma | ≤ 0.1 | mA | 0.0001173 | 7.17e-06 | 0.0005814 | 8.614e-06 | 0.001025 | extracted core, other blocks schematic | met |
+| nfet_stress | pa.nfet_stress_v | ≤ 1.98 | V | 2.227 | 1.972 | 2.089 | 2.368 | 2.403 | extracted core, other blocks schematic | missed, pending |
+| thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 7.139 | 6.622 | 6.274 | 8.057 | 7.706 | extracted core, other blocks schematic | met |
+| sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1662 | 0.2651 | 0.1581 | 0.1747 | 0.0939 | extracted core, other blocks schematic | missed, pending |
+| sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.05646 | 0.09674 | 0.06015 | 0.05181 | 0.04546 | extracted core, other blocks schematic | missed, pending |
+| gate_compression | pa.gate_compression_db | ≤ 1.0 | dB | 4.529 | 5.124 | 5.317 | 4.391 | 4.208 | extracted core, other blocks schematic | missed, pending |
+| gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 19.4 | 25.93 | 25.06 | 11.42 | 10.57 | extracted core, other blocks schematic | missed, pending |
+| onset1_centred | pa.onset1_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 2.532 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| onset2_centred | pa.onset2_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 5.793 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| code1_range | pa.code1 | ≥ 2, ≤ 13 |  | 15 | 15 | 15 | 15 | 14 | extracted core, other blocks schematic | missed, pending |
+| code2_range | pa.code2 | ≥ 2, ≤ 13 |  | 15 | 15 | 15 | 15 | 15 | extracted core, other blocks schematic | missed, pending |
+| code1_range_mismatch | pa.code1 | ≥ 2, ≤ 13 |  | 14 to 15 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| code2_range_mismatch | pa.code2 | ≥ 2, ≤ 13 |  | 15 to 15 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| ptat_margin | loop.ptat_pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | 180 | extracted core, other blocks schematic | met |
+| ctat_margin | loop.ctat_pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | 180 | extracted core, other blocks schematic | met |
+| stability_peaks_on | ac_on.k_min_on | ≥ 1 |  | 212 | 302.8 | 383.9 | 143.3 | 174.6 | extracted core, other blocks schematic | met |
+| iq_budget | quiescent.iq_ma | ≤ 35 | mA | 17.81 |  |  |  |  | extracted core, other blocks schematic | met |
+| spurs | spectrum.spur_dbc | ≤ -50 | dBc | -54.59 | -55.02 | -55.71 | -53.71 | -53.18 | extracted core, other blocks schematic | met |
+| bias_settle | settle.bias_settle_ns | ≤ 20 | ns | 80.83 | 79.17 | 62.92 | 75 | 80 | extracted core, other blocks schematic | missed, pending |
+| main_drain_cap | drain.cd_main_ff | ≤ 350 | fF | 341.5 | 343.4 | 355.3 | 331.9 | 338.8 | extracted core, other blocks schematic | missed, pending |
 <!-- end of results -->
+
+The loop rows print 180 deg when a loop's gain stays below 0 dB at every frequency, so that it
+has no crossover, which is the case for both loops of bias_gen at every corner (the PTAT loop
+peaks at -4.3 dB and the Vbe-current loop at -19.4 dB at tt).
 
 The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It was chosen so that
 ss_hot at code 8 runs about 1 dB into saturation, and it is frozen in benches/rated.inc. On the
@@ -159,8 +178,8 @@ the schematic before every run.
 
 The times are wall-clock times of `signoff sim` at tt on one thread. Each run that simulates the
 core first spends about 34 s matching its merged extraction against the schematic, so ac, for
-example, takes 2.8 s with `--schematic`. The whole of `.ci/run` on a fresh clone took T_CI on 8
-cores, of which `make signoff` took T_SIGNOFF.
+example, takes 2.8 s with `--schematic`. The whole of `.ci/run` on a fresh clone took 414 s on 8
+cores, of which `make signoff` took 372 s.
 
 ## Recorded runs
 
@@ -216,7 +235,18 @@ it can be run.
 
 ### Sweep convergence
 
-CONVERGENCE
+`make convergence` runs pa at tt twice, with the CI's steps of 8 cycles and with steps of 32.
+Three figures lie outside their bounds, because the peaking gate biases still take 63 to 81 ns
+to settle (own row bias_settle), so longer steps let them sag further.
+
+| Figure | CI sweep | Steps of 32 cycles | Difference | Bound |
+|---|---|---|---|---|
+| Psat (dBm) | 19.38 | 19.68 | +0.30 | 0.1 |
+| Peak DE (%) | 44.64 | 45.43 | +0.79 | 0.5 |
+| DE at 12 dB back-off (%) | 27.01 | 27.01 | -0.01 | 0.5 |
+| onset1 (dB) | 9.53 | 9.56 | +0.03 | 0.2 |
+| onset2 (dB) | 8.00 | 8.08 | +0.08 | 0.2 |
+| Trimmed codes | 15, 15 | 14, 15 | | |
 
 ## Production trim
 
