@@ -2,30 +2,32 @@
 
 namespace eval devices {}
 
+# Read a SPICE file as trimmed lines, continuations joined
+proc devices::read_lines {path} {
+    if {![file exists $path]} {
+        error "netlist $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set joined {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match +* $line] && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    return $joined
+}
+
 # Read subcircuits from SPICE files: name -> {ports lines}
 proc devices::read_subcircuits {paths} {
     set subcircuits {}
     foreach path $paths {
-        if {![file exists $path]} {
-            error "netlist $path is missing"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-
-        # join continuation lines
-        set joined {}
-        foreach line [split $text \n] {
-            set line [string trim $line]
-            if {[string match +* $line] && [llength $joined]} {
-                lset joined end "[lindex $joined end] [string range $line 1 end]"
-            } else {
-                lappend joined $line
-            }
-        }
-
         set current ""
-        foreach line $joined {
+        foreach line [read_lines $path] {
             set lower [string tolower $line]
             if {[string match .subckt* $lower]} {
                 set words [regexp -all -inline {\S+} $lower]

@@ -26,22 +26,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set directory $env(SIGNOFF_DIR)
 
-# Read one subcircuit as lines, continuations joined
+# Read one subcircuit as lines
 proc subcircuit {path name} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
     set inside 0
     set result {}
-    foreach line $lines {
+    foreach line [devices::read_lines $path] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
             set inside 1

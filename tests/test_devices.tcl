@@ -45,3 +45,8 @@ harness::near devices_stress_known {stress_run} 1.8 0.01
 harness::equal devices_levels_both [list devices::levels $cases/hierarchy.spice /levels] {/levels/kowhai_core.spice /levels/kowhai_pa.spice}
 harness::equal devices_levels_extracted [list devices::levels $cases/netlist_with_core.spice /levels] {/levels/kowhai_pa.spice}
 harness::fails devices_levels_missing [list devices::levels $cases/no_such.spice /levels] {*missing*}
+
+# line reader: continuations joined and trimmed
+harness::equal devices_read_lines_continued [list lsearch -inline [devices::read_lines $cases/hierarchy.spice] "XM2*"] \
+    {XM2 a  inner vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1}
+harness::fails devices_read_lines_missing [list devices::read_lines $cases/no_such.spice] {*missing*}
