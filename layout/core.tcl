@@ -5,7 +5,7 @@
 # A row entry gives the model, finger width, length, total fingers and the longest row in fingers.
 set sizes [dict create]
 dict set sizes main.lower       {model nfet_01v8 w 5 l 0.15 nf 64 row 64}           ;# one row, stripes for 60 mA
-dict set sizes main.upper       {model nfet_g5v0d10v5 w 10 l 0.5 nf 64 row 64}      ;# one row, see below
+dict set sizes main.upper       {model nfet_g5v0d10v5 w 10 l 0.5 nf 64 row 64}      ;# one row, so no mid stripe crosses a drain strap
 dict set sizes peak1.lower      {model nfet_01v8 w 5 l 0.15 nf 132 row 66}          ;# two rows, stripes for 60 mA
 dict set sizes peak1.upper      {model nfet_g5v0d10v5 w 10 l 0.5 nf 99 row 99}
 dict set sizes peak2.lower      {model nfet_01v8 w 5 l 0.15 nf 650 row 130}         ;# 62 um rows carry 120 mA
@@ -27,10 +27,10 @@ dict set sizes dac.switch.1     {model nfet_01v8 w 1 l 0.5 nf 1}
 dict set sizes dac.switch.0     {model nfet_01v8 w 0.5 l 0.5 nf 1}
 dict set sizes dac.decoupling   {side 16 nx 2 ny 2}                                 ;# 32 by 32 um in four units
 # The level shift is drawn as units in series, and each unit brings two heads of its own, so the
-# drawn length falls short of the schematic's by the heads that one long resistor would not have:
-# 16 heads of about 0.64 um of body each, 10.3 um in all.
-dict set sizes dac1.level_shift {model res_high_po_0p35 w 0.35 l 151.7 units 9 dummies 1}   ;# 162 um in the schematic
-dict set sizes dac2.level_shift {model res_high_po_0p35 w 0.35 l 186.7 units 9 dummies 1}   ;# 197 um in the schematic
+# total length is 10.3 um (16 heads of about 0.64 um of body each) shorter than one resistor of
+# the same value would be. The schematic gives the same lengths.
+dict set sizes dac1.level_shift {model res_high_po_0p35 w 0.35 l 151.7 units 9 dummies 1}
+dict set sizes dac2.level_shift {model res_high_po_0p35 w 0.35 l 186.7 units 9 dummies 1}
 
 # Unit sources of each DAC group, and dummy units at each end of the array
 set unit_groups {pedestal 11 bit3 8 bit2 4 bit1 2 bit0 1}

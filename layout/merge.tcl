@@ -3,24 +3,7 @@
 
 namespace eval merge {}
 
-# Read a netlist as lines, continuations joined
-proc merge::read_lines {path} {
-    if {![file exists $path]} {
-        error "netlist $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches devices.tcl]
 
 # Value of a SPICE number with an optional scale suffix
 proc merge::number {text} {
@@ -138,7 +121,7 @@ proc merge::main {argv} {
         error "usage: merge.tcl EXTRACTED MERGED"
     }
     lassign $argv source target
-    lassign [fingers [read_lines $source]] lines devices fingers
+    lassign [fingers [devices::read_lines $source]] lines devices fingers
     if {!$fingers} {
         error "$source has no MOS device"
     }

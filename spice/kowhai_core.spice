@@ -15,6 +15,8 @@ xrep_p1 ibias_p1 vss replica w=4.6 nf=2
 xrep_p2 ibias_p2 vss replica w=16 nf=4
 
 * trim DACs, code-8 shifts of 0.43 V (peak-1) and 0.52 V (peak-2) put the gates near 0.33 and 0.16 V
+* The level shifts are drawn as nine units whose heads add resistance, so their lengths are
+* 10.3 um shorter than a single resistor's for the same shift.
 xdac1 ibias_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac rl=151.7
 xdac2 ibias_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac rl=186.7
 

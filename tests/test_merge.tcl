@@ -5,14 +5,14 @@ source [file join $root layout merge.tcl]
 set cases [file join $root tests cases]
 
 proc merged {path} {
-    lindex [merge::fingers [merge::read_lines $path]] 0
+    lindex [merge::fingers [devices::read_lines $path]] 0
 }
 proc merged_devices {path} {
     lsearch -all -inline [merged $path] XM*
 }
 
 # three fingers in both orientations become one device of three fingers
-harness::equal merge_counts {lrange [merge::fingers [merge::read_lines $cases/fingers.spice]] 1 2} {3 5}
+harness::equal merge_counts {lrange [merge::fingers [devices::read_lines $cases/fingers.spice]] 1 2} {3 5}
 harness::equal merge_lower [list lindex [merged_devices $cases/fingers.spice] 0] \
     {XM0 mid g vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=3 ad=2.4 as=1.2 pd=15.9 ps=7.8}
 harness::equal merge_other_gate [list lindex [merged_devices $cases/fingers.spice] 2] \
