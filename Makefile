@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep
+.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep crossed
 
 all: netlists layout
 
@@ -61,6 +61,10 @@ onset2-sweep: netlists
 
 code-sweep: netlists
 	tclsh benches/records.tcl codes
+
+# Short benches at the crossings of process, supply, temperature and passives
+crossed: netlists layout
+	tclsh benches/crossed.tcl build/crossed
 
 clean:
 	rm -rf build

@@ -44,16 +44,16 @@ foreach code 0 8 15
     alterparam code0=1
   end
   reset
-  save xpa.xcore.gbias_p1 xpa.xcore.gbias_p2 xpa.ibias_p1 xpa.ibias_p2 xpa.ibias_m
+  save xpa.xcore.gbias_p1 xpa.xcore.gbias_p2 xpa.xcore.vrep_p1 xpa.xcore.vrep_p2 xpa.xcore.vrep_m
   tran 1n 300n 0 5n
   let gate1 = v(xpa.xcore.gbias_p1)[length(time)-1]
   let gate2 = v(xpa.xcore.gbias_p2)[length(time)-1]
   echo "gbias_p1_code{$code}_v = $&gate1"
   echo "gbias_p2_code{$code}_v = $&gate2"
   if $code = 0
-    let rep1 = v(xpa.ibias_p1)[length(time)-1]
-    let rep2 = v(xpa.ibias_p2)[length(time)-1]
-    let repm = v(xpa.ibias_m)[length(time)-1]
+    let rep1 = v(xpa.xcore.vrep_p1)[length(time)-1]
+    let rep2 = v(xpa.xcore.vrep_p2)[length(time)-1]
+    let repm = v(xpa.xcore.vrep_m)[length(time)-1]
     echo "vrep_p1_v = $&rep1"
     echo "vrep_p2_v = $&rep2"
     echo "vrep_m_v = $&repm"

@@ -1,8 +1,9 @@
 core: main idle current of the drawn core from a fixed replica current
 xcore g_m g_p1 g_p2 d_m d_p1 d_p2 vcas_m vcas_p ibias_m ibias_p1 ibias_p2 idac1 idac2
-+ t13 t12 t11 t10 t23 t22 t21 t20 0 kowhai_core
++ t13 t12 t11 t10 t23 t22 t21 t20 vdd 0 kowhai_core
 
-* drains, cascode gates and codes
+* supply, drains, cascode gates and codes
+vsupply vdd 0 {vdd}
 vmain d_m 0 {vdd}
 vpeak1 d_p1 0 {vdd}
 vpeak2 d_p2 0 {vdd}
@@ -21,8 +22,8 @@ rcode20 t20 0 1k
 irepm 0 ibias_m 40u
 irep1 0 ibias_p1 40u
 irep2 0 ibias_p2 40u
-idac1 0 idac1 20u
-idac2 0 idac2 20u
+idac1 0 idac1 10u
+idac2 0 idac2 10u
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ drain: drain capacitance of each cell at rest, codes 8
 xbias vdd 0 ibias_m ibias_p1 ibias_p2 idac1 idac2 idrv vcas_d vcas_m vcas_p bias_gen
 xmirror idrv idrv 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1
 xcore g_m g_p1 g_p2 d_m d_p1 d_p2 vcas_m vcas_p ibias_m ibias_p1 ibias_p2 idac1 idac2
-+ hi 0 0 0 hi 0 0 0 0 kowhai_core
++ hi 0 0 0 hi 0 0 0 vdd 0 kowhai_core
 vhi hi 0 {vdig}
 vbias vdd 0 {vdd}
 vdm d_m 0 dc {vdd} ac 1

@@ -2,54 +2,95 @@
 
 # Sizes and counts
 # Every size and count of the netlist is set here, so a resize is a change of these numbers alone.
-# A row entry gives the model, finger width, length, total fingers and the longest row in fingers.
+# A device gives its model, finger width, length and fingers, as the schematic does with w = W / nf.
+# A cell row entry also gives the longest row in fingers.
 set sizes [dict create]
-dict set sizes main.lower       {model nfet_01v8 w 5 l 0.15 nf 64 row 64}           ;# one row, stripes for 60 mA
-dict set sizes main.upper       {model nfet_g5v0d10v5 w 10 l 0.5 nf 64 row 64}      ;# one row, so no mid stripe crosses a drain strap
-dict set sizes peak1.lower      {model nfet_01v8 w 5 l 0.15 nf 132 row 66}          ;# two rows, stripes for 60 mA
+
+# Cells
+dict set sizes main.lower       {model nfet_01v8 w 3.2 l 0.15 nf 100 row 100}       ;# one row
+dict set sizes main.upper       {model nfet_g5v0d10v5 w 10 l 0.5 nf 64 row 64}      ;# one row
+dict set sizes peak1.lower      {model nfet_01v8 w 5 l 0.15 nf 132 row 66}          ;# two rows
 dict set sizes peak1.upper      {model nfet_g5v0d10v5 w 10 l 0.5 nf 99 row 99}
-dict set sizes peak2.lower      {model nfet_01v8 w 5 l 0.15 nf 650 row 130}         ;# 62 um rows carry 120 mA
-dict set sizes peak2.upper      {model nfet_g5v0d10v5 w 10 l 0.5 nf 163 row 163}
-dict set sizes main.replica     {model nfet_01v8 w 4.8 l 0.15 nf 2}
-dict set sizes peak1.replica    {model nfet_01v8 w 2.3 l 0.15 nf 2}
-dict set sizes peak2.replica    {model nfet_01v8 w 4 l 0.15 nf 4}
+dict set sizes peak2.lower      {model nfet_01v8 w 5 l 0.15 nf 650 row 130}         ;# five rows
+dict set sizes peak2.upper      {model nfet_g5v0d10v5 w 10 l 0.5 nf 163 row 163}    ;# one row
+
+# Replicas: lower device, cascode, follower from vdd, and the pull-down string of each
+# Each lower replica is drawn in its cell's finger width.
+dict set sizes main.replica.lower     {model nfet_01v8 w 3.2 l 0.15 nf 2}
+dict set sizes main.replica.upper     {model nfet_g5v0d10v5 w 6.4 l 0.5 nf 2}
+dict set sizes main.replica.follower  {model nfet_g5v0d10v5 w 4 l 0.5 nf 1}
+dict set sizes peak1.replica.lower    {model nfet_01v8 w 5 l 0.15 nf 1}
+dict set sizes peak1.replica.upper    {model nfet_g5v0d10v5 w 7.5 l 0.5 nf 1}
+dict set sizes peak1.replica.follower {model nfet_g5v0d10v5 w 10 l 0.5 nf 10}
+dict set sizes peak2.replica.lower    {model nfet_01v8 w 5 l 0.15 nf 3}
+dict set sizes peak2.replica.upper    {model nfet_g5v0d10v5 w 7.5 l 0.5 nf 1}
+dict set sizes peak2.replica.follower {model nfet_g5v0d10v5 w 10 l 0.5 nf 10}
+dict set sizes replica.pull           {model res_high_po_0p35 w 0.35 l 32 units 4}  ;# four 8 um units in series
+
+# Main replica loop
+dict set sizes main.pull          {model res_high_po_0p35 w 0.35 l 4.3}
+dict set sizes main.compensation  {side 38 count 1}                                 ;# on ibias_m
+dict set sizes main.decoupling    {side 22 count 1}                                 ;# on vrep_m
+
+# Gate feeds
 dict set sizes main.feed        {model res_high_po_1p41 w 1.41 l 3.5}
 dict set sizes peak1.feed       {model res_high_po_1p41 w 1.41 l 3.5}
 dict set sizes peak2.feed       {model res_high_po_5p73 w 5.73 l 4.3}
-dict set sizes main.decoupling  {side 15.5 nx 2 ny 2}                               ;# 31 by 31 um in four units
-dict set sizes dac.reference.bottom {model nfet_01v8 w 4 l 2 nf 72 row 24}          ;# 72 unit bottoms
-dict set sizes dac.reference.top    {model nfet_01v8 w 8 l 1 nf 288 row 72}         ;# 72 unit tops
-dict set sizes dac.unit.bottom  {model nfet_01v8 w 4 l 2 nf 1}
-dict set sizes dac.unit.top     {model nfet_01v8 w 8 l 1 nf 4}
-dict set sizes dac.switch.3     {model nfet_01v8 w 4 l 0.5 nf 1}
-dict set sizes dac.switch.2     {model nfet_01v8 w 2 l 0.5 nf 1}
-dict set sizes dac.switch.1     {model nfet_01v8 w 1 l 0.5 nf 1}
-dict set sizes dac.switch.0     {model nfet_01v8 w 0.5 l 0.5 nf 1}
-dict set sizes dac.decoupling   {side 16 nx 2 ny 2}                                 ;# 32 by 32 um in four units
-# The level shift is drawn as units in series, and each unit brings two heads of its own, so the
-# total length is 10.3 um (16 heads of about 0.64 um of body each) shorter than one resistor of
-# the same value would be. The schematic gives the same lengths.
-dict set sizes dac1.level_shift {model res_high_po_0p35 w 0.35 l 151.7 units 9 dummies 1}
-dict set sizes dac2.level_shift {model res_high_po_0p35 w 0.35 l 186.7 units 9 dummies 1}
 
-# Unit sources of each DAC group, and dummy units at each end of the array
-set unit_groups {pedestal 11 bit3 8 bit2 4 bit1 2 bit0 1}
-set unit_dummies 2
+# Trim DACs
+# A switch has 2^n fingers for bit n.
+dict set sizes dac1.unit        {model nfet_01v8 w 5 l 0.5 nf 16}
+dict set sizes dac1.reference   {model nfet_01v8 w 3.75 l 0.5 nf 4}
+dict set sizes dac1.switch      {model nfet_01v8 w 6 l 0.15}
+dict set sizes dac1.level_shift {model res_high_po_1p41 w 1.41 l 8.5 units 4 dummies 1}
+dict set sizes dac1.capacitor   {side 32 count 1}
+dict set sizes dac1.array       {per_row 6 dummies 1}
+dict set sizes dac2.unit        {model nfet_01v8 w 5 l 0.5 nf 20}
+dict set sizes dac2.reference   {model nfet_01v8 w 4.65 l 0.5 nf 4}
+dict set sizes dac2.switch      {model nfet_01v8 w 8 l 0.15}
+dict set sizes dac2.level_shift {model res_high_po_1p41 w 1.41 l 8.5 units 4 dummies 1}
+dict set sizes dac2.capacitor   {side 32 count 1}
+dict set sizes dac2.array       {per_row 6 dummies 1}
+
+# Unit sources of a DAC, each drawn as its own device, with the reference among them
+set unit_groups {pedestal 11 bit3 8 bit2 4 bit1 2 bit0 1 reference 1}
+
+# Currents
+# Peak DC-equivalent drain current of each cell at 85 C in mA, the design procedure's 55.6 and
+# 63.6 mA for the main and peak-1 rounded up, and twice peak-2's share for its steep turn-on
+set drain_ma {main 56 peak1 65 peak2 120}
+
+# RF gate swing of each cell in V at P_rated + 3 dB, rounded up. The gate takes at most 1.1 fF
+# for each um of width over the cycle at L 0.15.
+set gate_swing {main 1.0 peak1 1.25 peak2 1.1}
+set gate_ff_per_um 1.1
+set frequency_ghz 2.4
 
 # Metal widths
-# Drain current runs in met3 at the kit's DC limit of 6.8 mA/um, which sky130_fd_sc_hd__nom.tlef
-# gives for Iavg at Tj 90 C. The return stripes of a cell are together I / 6.8 um wide for its peak
-# DC-equivalent drain current I, and each bus, fed from both ends, is I / 13.6 um high. The script
-# checks both for every cell. A contact column carries two fingers (0.4 mA at most in peak-2) on
-# 0.29 um of met1 (2.8 mA/um) and at least three via1 cuts of 0.29 mA each.
+# The limits are the kit's for Iavg at Tj 90 C (sky130_fd_sc_hd__nom.tlef): met1 and met2
+# 2.8 mA/um, met3 and met4 6.8 mA/um, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut.
+# Drain current I returns in met3 stripes, and the return and mid stripes of a cell are each
+# together I / 6.8 um wide. Each bus, fed from both ends, is I / 13.6 um high.
+# A contact column collects 2 I / nf from the fingers beside it along its length, so its met1
+# carries at most I / nf past its via1 cuts and is I / nf / 2.8 um wide, with 2 I / nf / 0.29
+# cuts. The script checks the stripes, columns and cuts of every cell.
+# A stripe lands its share of a row, twice its pitch over the row's length, on via2 cuts.
+# The gate straps carry the RMS charging current of the gate, 2 pi f C V / sqrt 2 for swing V,
+# which is held to the kit's RMS limits of 6.1 mA/um (met1 and met2) and 14.9 mA/um (met3 and
+# met4), and to the average limits in the vias, for which the kit gives no RMS figure. Each row
+# has a strap at each edge fed from both ends, so a strap carries a quarter of its row's share
+# and is that over 6.1 um wide. The two gate spines each carry half the gate's current in met4,
+# with met1 to met3 beneath, and are wide enough for the via stack at every strap end to carry
+# that end's current. The cascode gates swing far
+# less and keep the narrowest strap.
 set metal {
     stripe     2.0
     stripe_gap 0.6
     gate_strap 0.5
     spine      1.0
     vss_spine  2.0
+    track      0.5
 }
-set peak_ma {main 60 peak1 60 peak2 120}
 
 # Generator cells
 
@@ -87,24 +128,40 @@ proc via {kind x0 y0 x1 y1} {
     rect $cut $x0 $y0 $x1 $y1
 }
 
-# Place a cell with its origin at x, y
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    return [getcell $cell $orient child 0 0 parent [at $x]um [at $y]um]
+# Stack via1, via2 and via3 on one rectangle, from met1 up to met4
+proc via_stack {x0 y0 x1 y1} {
+    via via1 $x0 $y0 $x1 $y1
+    via via2 $x0 $y0 $x1 $y1
+    via via3 $x0 $y0 $x1 $y1
 }
 
-# Return the diffusion width of a row, measured on a placed copy
-proc diffusion_width {model w l nf} {
-    global widths
-    set key "$model $w $l $nf"
-    if {![info exists widths($key)]} {
-        set instance [place [device $model [list w $w l $l nf $nf guard 0]] 0 0]
+# Place a cell with its origin at x, y
+proc place {cell x y} {
+    box values 0 0 0 0
+    return [getcell $cell child 0 0 parent [at $x]um [at $y]um]
+}
+
+# Return the width and height of a cell in um, measured on a placed copy
+proc cell_size {cell} {
+    global sizes_of
+    if {![info exists sizes_of($cell)]} {
+        set instance [place $cell 0 0]
         select cell $instance
         lassign [box values] x0 y0 x1 y1
         delete
-        set widths($key) [expr {($x1 - $x0) * 0.005}]
+        set sizes_of($cell) [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
     }
-    return $widths($key)
+    return $sizes_of($cell)
+}
+
+# Return the width of a row of fingers, on which the contact columns lie evenly
+proc diffusion_width {model w l nf} {
+    return [lindex [cell_size [device $model [list w $w l $l nf $nf guard 0]]] 0]
+}
+
+# Return the width of a device spec drawn as one row
+proc spec_width {spec} {
+    return [diffusion_width [dict get $spec model] [dict get $spec w] [dict get $spec l] [dict get $spec nf]]
 }
 
 # Rows
@@ -121,7 +178,7 @@ proc split_rows {total longest} {
 
 # Draw a row of fingers centred on yc from x0, with drain strap above and source strap below the centre line
 # Even contact columns are drains. Returns {x0 x1} of the straps.
-proc mos_row {spec nf x0 yc} {
+proc mos_row {spec nf x0 yc {column 0.29}} {
     set model [dict get $spec model]
     set w [dict get $spec w]
     set l [dict get $spec l]
@@ -132,13 +189,15 @@ proc mos_row {spec nf x0 yc} {
     set bottom [expr {$yc - $w * 0.5}]
 
     # Widen the columns and drop them to their straps
+    # The column's own met1 encloses its via1 cuts, because a grown pad would crowd the next
+    # column of a single finger.
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + 0.145 + $k * $pitch}]
-        rect metal1 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top
+        rect metal1 [expr {$x - $column * 0.5}] $bottom [expr {$x + $column * 0.5}] $top
         if {$k % 2 == 0} {
-            via via1 [expr {$x - 0.13}] [expr {$yc + 0.21}] [expr {$x + 0.13}] [expr {$top - 0.12}]
+            rect m2contact [expr {$x - 0.13}] [expr {$yc + 0.21}] [expr {$x + 0.13}] [expr {$top - 0.12}]
         } else {
-            via via1 [expr {$x - 0.13}] [expr {$bottom + 0.12}] [expr {$x + 0.13}] [expr {$yc - 0.21}]
+            rect m2contact [expr {$x - 0.13}] [expr {$bottom + 0.12}] [expr {$x + 0.13}] [expr {$yc - 0.21}]
         }
     }
     rect metal2 $x0 [expr {$yc + 0.15}] [expr {$x0 + $width}] $top
@@ -146,13 +205,14 @@ proc mos_row {spec nf x0 yc} {
     return [list $x0 [expr {$x0 + $width}]]
 }
 
-# Draw both gate straps of a row from x0 to x1
-proc gate_straps {spec yc x0 x1} {
-    global metal
+# Draw both gate straps of a row from x0 to x1, and return their y ranges
+proc gate_straps {spec yc x0 x1 {strap 0.5}} {
     set w [dict get $spec w]
-    set strap [dict get $metal gate_strap]
-    rect metal1 $x0 [expr {$yc + $w * 0.5 + 0.16}] $x1 [expr {$yc + $w * 0.5 + 0.16 + $strap}]
-    rect metal1 $x0 [expr {$yc - $w * 0.5 - 0.16 - $strap}] $x1 [expr {$yc - $w * 0.5 - 0.16}]
+    set top [list [expr {$yc + $w * 0.5 + 0.16}] [expr {$yc + $w * 0.5 + 0.16 + $strap}]]
+    set bottom [list [expr {$yc - $w * 0.5 - 0.16 - $strap}] [expr {$yc - $w * 0.5 - 0.16}]]
+    rect metal1 $x0 [lindex $bottom 0] $x1 [lindex $bottom 1]
+    rect metal1 $x0 [lindex $top 0] $x1 [lindex $top 1]
+    return [list $bottom $top]
 }
 
 # Thick-oxide rows take the mv tap
@@ -161,9 +221,8 @@ proc tap_kind {spec} {
 }
 
 # Distance from a row's centre to the centre of the tap beside it
-proc tap_offset {spec} {
-    global metal
-    return [expr {[dict get $spec w] * 0.5 + 0.16 + [dict get $metal gate_strap] + 0.2 + 0.25}]
+proc tap_offset {spec {strap 0.5}} {
+    return [expr {[dict get $spec w] * 0.5 + 0.16 + $strap + 0.2 + 0.25}]
 }
 
 # Draw a substrate tap strip centred on yc, with its met1 from m0 to m1 and its met2 from n0 to n1
@@ -193,25 +252,180 @@ proc land {stripe_x0 stripe_x1 strap_x0 strap_x1 y0 y1} {
     }
 }
 
+# Resistors
+
+# Draw a vertical resistor centred on x, yc, and return the y of its top and bottom head centres
+proc resistor {spec x yc} {
+    set l [dict get $spec l]
+    place [device [dict get $spec model] [list w [dict get $spec w] l $l guard 0]] $x $yc
+    return [list [expr {$yc + $l * 0.5 + 1.0}] [expr {$yc - $l * 0.5 - 1.0}]]
+}
+
+# Return the height of a resistor unit
+proc resistor_height {spec} {
+    return [lindex [cell_size [device [dict get $spec model] [list w [dict get $spec w] l [dict get $spec l] guard 0]]] 1]
+}
+
+# Draw a series string of equal units in one row from x0, bottom at y0, joined alternately at their heads
+# Returns the two ends as {x y}, and the top of the string.
+proc resistor_string {spec x0 y0} {
+    set units [dict get $spec units]
+    set l [expr {[dict get $spec l] / double($units)}]
+    set unit [dict replace $spec l $l]
+    set pitch 1.2
+    set yc [expr {$y0 + [resistor_height $unit] * 0.5}]
+    set head [expr {$l * 0.5 - 0.055}]
+    set xs {}
+    for {set i 0} {$i < $units} {incr i} {
+        set x [expr {$x0 + 0.5 + $i * $pitch}]
+        resistor $unit $x $yc
+        lappend xs $x
+    }
+
+    # Join the units in series
+    for {set i 0} {$i < $units - 1} {incr i} {
+        set a [lindex $xs $i]
+        set b [lindex $xs [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            rect metal1 [expr {$a - 0.125}] [expr {$yc + $head + 1.5}] [expr {$b + 0.125}] [expr {$yc + $head + 2.0}]
+        } else {
+            rect metal1 [expr {$a - 0.125}] [expr {$yc - $head - 2.0}] [expr {$b + 0.125}] [expr {$yc - $head - 1.5}]
+        }
+    }
+    set last_y [expr {$units % 2 ? $yc + $head + 1.0 : $yc - $head - 1.0}]
+    return [list [list [lindex $xs 0] [expr {$yc - $head - 1.0}]] [list [lindex $xs end] $last_y] \
+        [expr {$y0 + [resistor_height $unit]}]]
+}
+
+# Draw an array of parallel units from x0, bottom at y0, with shorted dummies at each end
+# The bottom heads of every unit meet on one met1 bar and the top heads of the active units on
+# another. Returns the x range and the y of both bars.
+proc resistor_array {spec x0 y0} {
+    set units [dict get $spec units]
+    set dummies [dict get $spec dummies]
+    set pitch 1.9
+    set half [expr {[dict get $spec w] * 0.5 - 0.05}]
+    set yc [expr {$y0 + [resistor_height $spec] * 0.5}]
+    set count [expr {$units + 2 * $dummies}]
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + 1.0 + $i * $pitch}]
+        lassign [resistor $spec $x $yc] top bottom
+        lappend xs $x
+    }
+
+    # Join the heads, and short each dummy along its body
+    rect metal1 [expr {[lindex $xs 0] - $half}] [expr {$bottom - 0.25}] [expr {[lindex $xs end] + $half}] [expr {$bottom + 0.25}]
+    set first [lindex $xs $dummies]
+    set last [lindex $xs end-$dummies]
+    rect metal1 [expr {$first - $half}] [expr {$top - 0.25}] [expr {$last + $half}] [expr {$top + 0.25}]
+    for {set i 0} {$i < $dummies} {incr i} {
+        foreach x [list [lindex $xs $i] [lindex $xs end-$i]] {
+            rect metal1 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] $top
+        }
+    }
+    return [list [expr {[lindex $xs 0] - $half}] [expr {[lindex $xs end] + $half}] $bottom $top $first $last]
+}
+
+# Capacitors
+
+# Draw a row of count MIM units with its lower-left at x0, y0, the units' plates joined
+# The bottom plates stay on met3, and the top plates meet on a met4 bar above the row.
+# Returns the row's box and the y range of the bar.
+proc mim_array {spec x0 y0} {
+    set side [dict get $spec side]
+    set count [dict get $spec count]
+    set cell [device cap_mim_m3_1 [list w $side l $side nx $count ny 1]]
+    set instance [place $cell 0 0]
+    select cell $instance
+    lassign [box values] bx0 by0 bx1 by1
+    delete
+    place $cell [expr {$x0 - $bx0 * 0.005}] [expr {$y0 - $by0 * 0.005}]
+    set x1 [expr {$x0 + ($bx1 - $bx0) * 0.005}]
+    set y1 [expr {$y0 + ($by1 - $by0) * 0.005}]
+
+    # Join the units' bottom plates and top plates
+    set pitch [expr {$side + 3.06}]
+    rect metal3 $x0 $y0 $x1 [expr {$y0 + 1.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set stub [expr {$x0 + 0.2 + $side * 0.5 - 0.26 + $i * $pitch}]
+        rect metal4 $stub [expr {$y1 - 0.4}] [expr {$stub + 0.52}] [expr {$y1 + 1.0}]
+    }
+    rect metal4 $x0 [expr {$y1 + 0.5}] $x1 [expr {$y1 + 1.0}]
+    return [list $x0 $y0 $x1 $y1 [expr {$y1 + 0.5}] [expr {$y1 + 1.0}]]
+}
+
+# Currents
+
+# Return the met1 column width of a row spec for drain current I, and check its via1 cuts
+proc column_width {name spec current} {
+    set nf [dict get $spec nf]
+    set width [expr {max(0.29, ceil(100.0 * $current / $nf / 2.8) / 100.0)}]
+    set half [expr {[dict get $spec w] * 0.5 - 0.33}]
+    set cuts [expr {int(($half - 0.11 + 0.17) / 0.32)}]
+    set needed [expr {2.0 * $current / $nf / 0.29}]
+    if {$cuts < $needed} {
+        puts "$name: a contact column has $cuts via1 cuts for [format %.2f [expr {2.0 * $current / $nf}]] mA, and needs [format %.1f $needed]"
+    }
+    return $width
+}
+
+# Return the current in mA that a via stack on a rectangle can carry, the least of its three cut arrays
+proc via_current {width height} {
+    set via1 [expr {int(($width + 0.06) / 0.32) * int(($height + 0.06) / 0.32) * 0.29}]
+    set upper [expr {int(($width + 0.07) / 0.4) * int(($height + 0.07) / 0.4) * 0.48}]
+    return [expr {min($via1, $upper)}]
+}
+
+# Return the RMS gate charging current of a cell in mA
+proc gate_current {name width} {
+    global gate_swing gate_ff_per_um frequency_ghz
+    set capacitance [expr {$width * $gate_ff_per_um * 1e-15}]
+    return [expr {2 * 3.14159265 * $frequency_ghz * 1e9 * $capacitance * [dict get $gate_swing $name] / sqrt(2) * 1e3}]
+}
+
 # Cells
 
-# Draw a cascode stack: lower rows over the vss bus, upper rows under the drain bus
-# The stripes alternate between a return stripe (vss beside the lower rows, drain beside the upper
-# rows) and a mid stripe that joins the lower drains to the upper sources. A replica, if given,
-# sits beside the first lower row. Returns the ports' places in the stack's own um.
-proc stack {name lower upper replica current} {
-    global metal
+# Draw a cascode cell with its replica, follower, pull-down and gate feed
+# From the bottom: the gate feed under the met4 gate bar, the vss bus, the lower rows, the
+# upper rows and the drain bus. From the left: the vss spine, a gate spine, the rows, the other
+# gate spine (the cascode spine above it), the replica's lower and cascode devices beside the
+# first row of each, the vrep and feed spines, and a column with the pull-down and follower.
+# The stripes alternate between a return stripe (vss beside the lower rows, drain beside the
+# upper rows) and a mid stripe that joins the lower drains to the upper sources.
+# Returns the places of the ports in the cell's own um.
+proc stack {name head} {
+    global sizes metal drain_ma
+    set lower [dict get $sizes $name.lower]
+    set upper [dict get $sizes $name.upper]
+    set replica_lower [dict get $sizes $name.replica.lower]
+    set replica_upper [dict get $sizes $name.replica.upper]
+    set follower [dict get $sizes $name.replica.follower]
+    set pull [dict get $sizes replica.pull]
+    set feed [dict get $sizes $name.feed]
+    set current [dict get $drain_ma $name]
     set stripe [dict get $metal stripe]
     set gap [dict get $metal stripe_gap]
     set spine [dict get $metal spine]
     set vss_spine [dict get $metal vss_spine]
-    set strap [dict get $metal gate_strap]
-    set bus [expr {max(2.0, $current / 13.6)}]
-    load $name
+    set cas_strap [dict get $metal gate_strap]
+    load ${name}_stack
 
-    # Row lengths
+    # Strap and spine widths
     set lower_rows [split_rows [dict get $lower nf] [dict get $lower row]]
     set upper_rows [split_rows [dict get $upper nf] [dict get $upper row]]
+    set bus [expr {max(2.0, $current / 13.6)}]
+    set gate_ma [gate_current $name [expr {[dict get $lower w] * [dict get $lower nf]}]]
+    set strap [expr {max($cas_strap, ceil(100.0 * $gate_ma / [llength $lower_rows] / 4 / 6.1) / 100.0)}]
+    set gate_w [expr {max($spine, ceil(10.0 * $gate_ma / 2 / 14.9) / 10.0)}]
+    set end_ma [expr {$gate_ma / [llength $lower_rows] / 4}]
+    while {[via_current [expr {$gate_w - 0.2}] [expr {$strap - 0.1}]] < $end_ma} {
+        set gate_w [expr {$gate_w + 0.1}]
+    }
+    set lower_column [column_width $name $lower $current]
+    set upper_column [column_width $name $upper $current]
+
+    # Row lengths
     set longest 0
     foreach spec [list $lower $upper] rows [list $lower_rows $upper_rows] {
         foreach nf $rows {
@@ -221,26 +435,30 @@ proc stack {name lower upper replica current} {
     }
 
     # Columns from the left
-    set gx0 [expr {$vss_spine + 0.6}]
-    set gx1 [expr {$gx0 + $spine}]
-    set xr0 [expr {$gx1 + 0.8}]
+    set g0 [expr {$vss_spine + 0.8}]
+    set g1 [expr {$g0 + $gate_w}]
+    set xr0 [expr {$g1 + 0.8}]
     set xr1 [expr {$xr0 + $longest}]
-    set rx0 [expr {$xr1 + 1.5}]
-    set rx1 $rx0
-    if {$replica ne ""} {
-        set rnf [dict get $replica nf]
-        set rx1 [expr {$rx0 + [diffusion_width [dict get $replica model] [dict get $replica w] [dict get $replica l] $rnf]}]
+    set r0 [expr {$xr1 + 0.8}]
+    set r1 [expr {$r0 + $gate_w}]
+    set a0 [expr {$r1 + 0.8}]
+    set a1 [expr {$a0 + max([spec_width $replica_lower], [spec_width $replica_upper])}]
+    set v0 [expr {$a1 + 0.8}]
+    set v1 [expr {$v0 + $spine}]
+    set f0 [expr {$v1 + 0.8}]
+    set f1 [expr {$f0 + $spine}]
+    set c0 [expr {$f1 + 0.8}]
+    set string_width [expr {[dict get $pull units] * 1.2 + 0.2}]
+    if {$name eq "main"} {
+        set string_width [expr {$string_width + 1.2}]
     }
-    set ix0 [expr {$rx1 + 0.8}]
-    set ix1 [expr {$ix0 + $spine}]
-    set cx0 [expr {$xr1 + 0.8}]
-    set cx1 [expr {$cx0 + $spine}]
-    set right [expr {max($ix1, $cx1) + 0.6}]
+    set c1 [expr {$c0 + max([spec_width $follower], $string_width)}]
+    set right [expr {$c1 + 2.2}]
 
-    # Rows and taps from the bottom
-    set vss0 1.0
+    # Rows and taps from the bottom, over the feed and the vss bus
+    set vss0 [expr {$head + 0.9}]
     set vss1 [expr {$vss0 + $bus}]
-    set offset [tap_offset $lower]
+    set offset [tap_offset $lower $strap]
     set yt [expr {$vss1 + 0.6 + 0.29}]
     set lower_taps [list $yt]
     set lower_centres {}
@@ -249,7 +467,7 @@ proc stack {name lower upper replica current} {
         set yt [expr {$yt + 2 * $offset}]
         lappend lower_taps $yt
     }
-    set offset [tap_offset $upper]
+    set offset [tap_offset $upper $cas_strap]
     set yt [expr {$yt + 2.6 + 0.29}]
     set upper_taps [list $yt]
     set upper_centres {}
@@ -264,39 +482,57 @@ proc stack {name lower upper replica current} {
 
     # Draw the rows with their gate straps
     set lower_ends {}
+    set lower_straps {}
     foreach nf $lower_rows yc $lower_centres {
-        set ends [mos_row $lower $nf $xr0 $yc]
-        gate_straps $lower $yc $gx0 [lindex $ends 1]
-        lappend lower_ends $ends
+        lappend lower_ends [mos_row $lower $nf $xr0 $yc $lower_column]
+        lappend lower_straps {*}[gate_straps $lower $yc $g0 $r1 $strap]
     }
     set upper_ends {}
     foreach nf $upper_rows yc $upper_centres {
-        set ends [mos_row $upper $nf $xr0 $yc]
-        gate_straps $upper $yc [lindex $ends 0] $cx1
+        set ends [mos_row $upper $nf $xr0 $yc $upper_column]
+        gate_straps $upper $yc [lindex $ends 0] [expr {$r0 + $spine}] $cas_strap
         lappend upper_ends $ends
     }
 
-    # Draw the taps, tied to the vss spine
+    # Draw the gate spines, each met1 to met4 with a via stack at every strap end
+    set spine0 [lindex $lower_straps 0 0]
+    set spine1 [lindex $lower_straps end 1]
+    foreach {x0 x1} [list $g0 $g1 $r0 $r1] {
+        foreach layer {metal1 metal2 metal3} {
+            rect $layer $x0 [expr {$spine0 - 0.1}] $x1 [expr {$spine1 + 0.1}]
+        }
+        rect metal4 $x0 [expr {$head - 0.5}] $x1 [expr {$spine1 + 0.1}]
+        foreach range $lower_straps {
+            lassign $range y0 y1
+            via_stack [expr {$x0 + 0.1}] [expr {$y0 + 0.05}] [expr {$x1 - 0.1}] [expr {$y1 - 0.05}]
+        }
+    }
+    set bar [list $g0 [expr {$head - 0.5}] $r1 [expr {$head - 0.5 + $gate_w}]]
+    rect metal4 {*}$bar
+
+    # Draw the taps
+    # The return stripes tie the lower taps, and the vss spine the upper ones, whose met2 runs on
+    # under the cascode spine to the replica's cascode.
     foreach yt $lower_taps {
-        tap thin [expr {$gx1 + 0.3}] [expr {$ix0 - 0.4}] $yt [expr {$gx1 + 0.35}] [expr {$ix0 - 0.35}] 0 [expr {$ix0 - 0.35}]
-        land 0 $vss_spine 0 $ix0 [expr {$yt - 0.25}] [expr {$yt + 0.25}]
+        tap thin [expr {$xr0 - 0.3}] [expr {$xr1 + 0.3}] $yt [expr {$xr0 - 0.25}] [expr {$xr1 + 0.25}] [expr {$xr0 - 0.25}] [expr {$xr1 + 0.25}]
     }
     foreach yt $upper_taps {
-        tap [tap_kind $upper] [expr {$xr0 - 0.3}] [expr {$cx0 - 0.4}] $yt [expr {$xr0 - 0.25}] [expr {$cx0 - 0.35}] 0 [expr {$cx0 - 0.35}]
-        land 0 $vss_spine 0 $cx0 [expr {$yt - 0.25}] [expr {$yt + 0.25}]
+        tap [tap_kind $upper] [expr {$xr0 - 0.3}] [expr {$r0 - 0.4}] $yt [expr {$xr0 - 0.25}] [expr {$r0 - 0.35}] 0 [expr {$a1 + 0.25}]
+        land 0 $vss_spine 0 $a1 [expr {$yt - 0.25}] [expr {$yt + 0.25}]
     }
-    rect metal3 0 $vss0 $vss_spine [expr {[lindex $upper_taps end] + 0.25}]
+    rect metal3 0 0 $vss_spine [expr {[lindex $upper_taps end] + 0.25}]
 
-    # Draw the buses and spines
+    # Draw the buses and the cascode spine
     rect metal3 0 $vss0 $right $vss1
     rect metal3 $xr0 $drain0 $xr1 $drain1
-    set lower_w [dict get $lower w]
     set upper_w [dict get $upper w]
-    rect metal1 $gx0 0 $gx1 [expr {[lindex $lower_centres end] + $lower_w * 0.5 + 0.16 + $strap}]
-    rect metal1 $cx0 [expr {[lindex $upper_centres 0] - $upper_w * 0.5 - 0.16 - $strap}] $cx1 $top
+    set cas_bottom [expr {[lindex $upper_centres 0] - $upper_w * 0.5 - 0.16 - $cas_strap}]
+    rect metal1 $r0 $cas_bottom [expr {$r0 + $spine}] $top
 
     # Draw the stripes and drop them onto their straps
+    set lower_w [dict get $lower w]
     set returns 0
+    set mids 0
     set x $xr0
     for {set i 0} {$x + $stripe <= $xr1 + 0.001} {incr i} {
         set x1 [expr {$x + $stripe}]
@@ -314,6 +550,7 @@ proc stack {name lower upper replica current} {
                 land $x $x1 {*}$ends [expr {$yc + 0.15}] [expr {$yc + $upper_w * 0.5}]
             }
         } else {
+            set mids [expr {$mids + $stripe}]
             rect metal3 $x [expr {[lindex $lower_centres 0] + 0.15}] $x1 [expr {[lindex $upper_centres end] - 0.15}]
             foreach yc $lower_centres ends $lower_ends {
                 land $x $x1 {*}$ends [expr {$yc + 0.15}] [expr {$yc + $lower_w * 0.5}]
@@ -325,37 +562,124 @@ proc stack {name lower upper replica current} {
         set x [expr {$x1 + $gap}]
     }
     set needed [expr {$current / 6.8}]
-    puts "$name: [llength $lower_rows] lower and [llength $upper_rows] upper rows, return stripes [format %.1f $returns] um for $current mA (needs [format %.1f $needed] um), buses [format %.1f $bus] um"
-    if {$returns < $needed} {
-        puts "$name: the return stripes are too narrow for this current, and the rows must be longer"
+    puts "$name: [llength $lower_rows] lower and [llength $upper_rows] upper rows, return and mid stripes [format %.1f $returns] and [format %.1f $mids] um for $current mA (needs [format %.1f $needed] um), buses [format %.1f $bus] um"
+    puts "$name: gate [format %.1f $gate_ma] mA RMS, straps [format %.2f $strap] um for [format %.1f $end_ma] mA at each end, spines [format %.1f $gate_w] um, contact columns [format %.2f $lower_column] and [format %.2f $upper_column] um"
+    if {min($returns, $mids) < $needed} {
+        puts "$name: the stripes are too narrow for this current, and the rows must be longer"
+    }
+    foreach spec [list $lower $upper] rows [list $lower_rows $upper_rows] {
+        set row_ma [expr {$current / [llength $rows]}]
+        set landing_ma [expr {$row_ma * 2 * ($stripe + $gap) / $longest}]
+        set cuts [expr {int(($stripe - 0.3 + 0.07) / 0.4) * int(([dict get $spec w] * 0.5 - 0.35 + 0.07) / 0.4)}]
+        if {$cuts * 0.48 < $landing_ma} {
+            puts "$name: a stripe lands [format %.1f $landing_ma] mA on $cuts via2 cuts, too few"
+        }
     }
 
-    # Draw the replica beside the first lower row, diode-connected onto the ibias spine
-    # Without one, tie the gate, cascode gate and drain bus into one diode-connected node instead
-    if {$replica eq ""} {
-        rect metal1 $ix0 0 $ix1 $top
-        rect metal1 $gx0 0 $ix1 0.6
-        rect metal1 $cx0 [expr {$top - 0.6}] $ix1 $top
-        rect metal3 $xr1 $drain0 $ix1 $drain1
-        via via1 [expr {$ix0 + 0.2}] [expr {$drain0 + 0.3}] [expr {$ix1 - 0.2}] [expr {$drain1 - 0.3}]
-        via via2 [expr {$ix0 + 0.2}] [expr {$drain0 + 0.3}] [expr {$ix1 - 0.2}] [expr {$drain1 - 0.3}]
-        return [dict create cell $name width $right height $top \
-            gate [list $gx0 $gx1] ibias [list $ix0 $ix1] cas [list $cx0 $cx1] \
-            vss [list 0 $vss0 $right $vss1] drain [list $xr0 $drain0 $xr1 $drain1]]
-    }
-    set yc [lindex $lower_centres 0]
-    set rw [dict get $replica w]
-    mos_row $replica $rnf $rx0 $yc
-    gate_straps $replica $yc $rx0 $ix1
-    rect metal2 $rx1 [expr {$yc + 0.15}] $ix1 [expr {$yc + $rw * 0.5}]
-    via via1 [expr {$ix0 + 0.2}] [expr {$yc + 0.27}] [expr {$ix1 - 0.2}] [expr {$yc + $rw * 0.5 - 0.12}]
-    rect metal1 $ix0 0 $ix1 [expr {$yc + $rw * 0.5 + 0.16 + $strap}]
-    rect metal3 $rx0 $vss0 $rx1 [expr {$yc - 0.15}]
-    land $rx0 $rx1 $rx0 $rx1 [expr {$yc - $rw * 0.5}] [expr {$yc - 0.15}]
+    # Draw the replica's lower device beside the first lower row, on a tap of its own
+    set yc1 [lindex $lower_centres 0]
+    set w1 [dict get $replica_lower w]
+    set ends1 [mos_row $replica_lower [dict get $replica_lower nf] $a0 $yc1]
+    lassign $ends1 m0 m1
+    gate_straps $replica_lower $yc1 $a0 $v1
+    set yt [lindex $lower_taps 0]
+    tap thin [expr {$a0 - 0.3}] [expr {$a1 + 0.3}] $yt [expr {$a0 - 0.25}] [expr {$a1 + 0.25}] [expr {$a0 - 0.25}] [expr {$a1 + 0.25}]
+    rect metal3 $m0 $vss0 $m1 [expr {$yc1 - 0.2}]
+    land $m0 $m1 $m0 $m1 [expr {$yt - 0.25}] [expr {$yt + 0.25}]
+    land $m0 $m1 $m0 $m1 [expr {$yc1 - $w1 * 0.5}] [expr {$yc1 - 0.2}]
 
-    return [dict create cell $name width $right height $top \
-        gate [list $gx0 $gx1] ibias [list $ix0 $ix1] cas [list $cx0 $cx1] \
-        vss [list 0 $vss0 $right $vss1] drain [list $xr0 $drain0 $xr1 $drain1]]
+    # Draw the replica's cascode beside the first upper row, its drain out to the feed spine
+    set yc2 [lindex $upper_centres 0]
+    set w2 [dict get $replica_upper w]
+    set ends2 [mos_row $replica_upper [dict get $replica_upper nf] $a0 $yc2]
+    gate_straps $replica_upper $yc2 $r0 [lindex $ends2 1]
+    foreach yt [lrange $upper_taps 0 1] {
+        tap mv [expr {$a0 - 0.3}] [expr {$a1 + 0.3}] $yt [expr {$a0 - 0.25}] [expr {$a1 + 0.25}] [expr {$a0 - 0.25}] [expr {$a1 + 0.25}]
+    }
+    rect metal2 [lindex $ends2 1] [expr {$yc2 + 0.15}] $f1 [expr {$yc2 + $w2 * 0.5}]
+    via via1 [expr {$f0 + 0.2}] [expr {$yc2 + 0.27}] [expr {$f1 - 0.2}] [expr {$yc2 + $w2 * 0.5 - 0.12}]
+
+    # Join the replica's lower drain to its cascode's source
+    set mid1 [expr {min($m1, [lindex $ends2 1])}]
+    rect metal3 $m0 [expr {$yc1 + 0.2}] $mid1 [expr {$yc2 - 0.15}]
+    land $m0 $mid1 $m0 $m1 [expr {$yc1 + 0.2}] [expr {$yc1 + $w1 * 0.5}]
+    land $m0 $mid1 {*}$ends2 [expr {$yc2 - $w2 * 0.5}] [expr {$yc2 - 0.15}]
+
+    # Draw the pull-down string over the vss bus, its left end on vrep and its right end on vss
+    lassign [resistor_string $pull $c0 [expr {$vss1 + 0.8}]] left_end right_end string_top
+    lassign $left_end lx ly
+    lassign $right_end rx ry
+    via via1 [expr {$lx - 0.13}] [expr {$ly - 0.13}] [expr {$lx + 0.13}] [expr {$ly + 0.13}]
+    rect metal2 $v0 [expr {$ly - 0.25}] [expr {$lx + 0.2}] [expr {$ly + 0.25}]
+    via via1 [expr {$v0 + 0.2}] [expr {$ly - 0.13}] [expr {$v1 - 0.2}] [expr {$ly + 0.13}]
+    via via1 [expr {$rx - 0.13}] [expr {$ry - 0.13}] [expr {$rx + 0.13}] [expr {$ry + 0.13}]
+    via via2 [expr {$rx - 0.14}] [expr {$ry - 0.14}] [expr {$rx + 0.14}] [expr {$ry + 0.14}]
+    rect metal3 [expr {$rx - 0.3}] $vss0 [expr {$rx + 0.3}] [expr {$ry + 0.2}]
+    set vrep_top $ly
+
+    # Draw the main's own pull-down beside the string, likewise
+    if {$name eq "main"} {
+        set spec [dict get $sizes main.pull]
+        set px [expr {$rx + 1.2}]
+        set py [expr {$vss1 + 0.8 + [resistor_height $spec] * 0.5}]
+        lassign [resistor $spec $px $py] ptop pbottom
+        via via1 [expr {$px - 0.13}] [expr {$ptop - 0.13}] [expr {$px + 0.13}] [expr {$ptop + 0.13}]
+        rect metal2 $v0 [expr {$ptop - 0.25}] [expr {$px + 0.2}] [expr {$ptop + 0.25}]
+        via via1 [expr {$v0 + 0.2}] [expr {$ptop - 0.13}] [expr {$v1 - 0.2}] [expr {$ptop + 0.13}]
+        via via1 [expr {$px - 0.13}] [expr {$pbottom - 0.13}] [expr {$px + 0.13}] [expr {$pbottom + 0.13}]
+        via via2 [expr {$px - 0.14}] [expr {$pbottom - 0.14}] [expr {$px + 0.14}] [expr {$pbottom + 0.14}]
+        rect metal3 [expr {$px - 0.3}] $vss0 [expr {$px + 0.3}] [expr {$pbottom + 0.2}]
+        set vrep_top [expr {max($vrep_top, $ptop)}]
+    }
+
+    # Draw the follower over the string on a tap of its own: gate on the feed spine, source to the
+    # vrep spine, drain up to vdd
+    # Its source strap runs past the replica cascode's drain strap, so it moves above that strap
+    # where the two would meet.
+    set w3 [dict get $follower w]
+    set yc3 [expr {$string_top + 1.5 + $w3 * 0.5 + 0.66}]
+    if {$yc3 - 0.15 > $yc2 - 0.15 && $yc3 - $w3 * 0.5 < $yc2 + $w2 * 0.5 + 0.3} {
+        set yc3 [expr {$yc2 + $w2 * 0.5 + 0.3 + $w3 * 0.5}]
+    }
+    set ends3 [mos_row $follower [dict get $follower nf] $c0 $yc3]
+    lassign $ends3 n0 n1
+    set yt [expr {$yc3 - [tap_offset $follower]}]
+    tap mv [expr {$c0 - 0.3}] [expr {$n1 + 0.3}] $yt [expr {$c0 - 0.25}] [expr {$n1 + 0.25}] [expr {$c0 - 0.25}] [expr {$c1 + 1.6}]
+    rect metal3 [expr {$c1 + 0.6}] $vss0 [expr {$c1 + 1.6}] [expr {$yt + 0.25}]
+    land [expr {$c1 + 0.6}] [expr {$c1 + 1.6}] [expr {$c1 + 0.6}] [expr {$c1 + 1.6}] [expr {$yt - 0.25}] [expr {$yt + 0.25}]
+    gate_straps $follower $yc3 $f0 $n1
+    rect metal2 $v0 [expr {$yc3 - $w3 * 0.5}] $n0 [expr {$yc3 - 0.15}]
+    via via1 [expr {$v0 + 0.2}] [expr {$yc3 - $w3 * 0.5 + 0.12}] [expr {$v1 - 0.2}] [expr {$yc3 - 0.27}]
+    set vdd1 [expr {min($n1, $n0 + 2.0)}]
+    rect metal3 $n0 [expr {$yc3 + 0.15}] $vdd1 $top
+    land $n0 $vdd1 {*}$ends3 [expr {$yc3 + 0.15}] [expr {$yc3 + $w3 * 0.5}]
+    set vrep_top [expr {max($vrep_top, $yc3, $yc1 + $w1 * 0.5 + 0.66)}]
+    set feed_top [expr {max($yc2 + $w2 * 0.5, $yc3 + $w3 * 0.5 + 0.66)}]
+    if {$top < $yc3 + $w3 * 0.5 + 1.5} {
+        puts "$name: the follower reaches above the drain bus"
+    }
+
+    # Draw the vrep and feed spines down to the bottom edge
+    rect metal1 $v0 0 $v1 $vrep_top
+    rect metal1 $f0 0 $f1 $feed_top
+
+    # Draw the gate feed under the bar, its top head up to the bar
+    set fl [dict get $feed l]
+    set fx [expr {$r1 - [lindex [cell_size [device [dict get $feed model] [list w [dict get $feed w] l $fl guard 0]]] 0] * 0.5 - 0.3}]
+    lassign [resistor $feed $fx [expr {$head - $fl * 0.5 - 1.0}]] ftop fbottom
+    via_stack [expr {$fx - 0.2}] [expr {$ftop - 0.2}] [expr {$fx + 0.2}] [expr {$ftop + 0.2}]
+    via via1 [expr {$fx - 0.2}] [expr {$fbottom - 0.2}] [expr {$fx + 0.2}] [expr {$fbottom + 0.2}]
+    if {$name eq "main"} {
+        rect metal2 [expr {$fx - 0.3}] [expr {$fbottom - 0.3}] $v1 [expr {$fbottom + 0.3}]
+        via via1 [expr {$v0 + 0.2}] [expr {$fbottom - 0.2}] [expr {$v1 - 0.2}] [expr {$fbottom + 0.2}]
+    } else {
+        via via2 [expr {$fx - 0.2}] [expr {$fbottom - 0.2}] [expr {$fx + 0.2}] [expr {$fbottom + 0.2}]
+    }
+
+    return [dict create cell ${name}_stack width $right height $top bar $bar \
+        vss [list 0 $vss0 $right $vss1] drain [list $xr0 $drain0 $xr1 $drain1] \
+        cas [list $r0 [expr {$r0 + $spine}]] vrep [list $v0 $v1] feed [list $f0 $f1] \
+        vdd [list $n0 $vdd1] input [list $fx $fbottom]]
 }
 
 # Trim DACs
@@ -387,278 +711,195 @@ proc interleave {groups} {
     return $order
 }
 
-# Draw a switch of one finger whose two columns rise on met3 to the tracks below
-# Returns the x of the drain and source columns and the top of its gate strap.
-proc switch_device {spec x0 yc} {
-    global metal
-    set w [dict get $spec w]
-    set l [dict get $spec l]
-    set model [dict get $spec model]
-    set width [diffusion_width $model $w $l 1]
-    place [device $model [list w $w l $l nf 1 guard 0]] [expr {$x0 + $width * 0.5}] $yc
-    set columns {}
-    foreach x [list [expr {$x0 + 0.145}] [expr {$x0 + $width - 0.145}]] {
-        rect metal1 [expr {$x - 0.145}] [expr {$yc - $w * 0.5}] [expr {$x + 0.145}] [expr {$yc + $w * 0.5}]
-        via via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
-        via via2 [expr {$x - 0.14}] [expr {$yc - 0.14}] [expr {$x + 0.14}] [expr {$yc + 0.14}]
-        lappend columns $x
-    }
-    set strap [dict get $metal gate_strap]
-    set top [expr {$yc + $w * 0.5 + 0.16 + $strap}]
-    rect metal1 $x0 [expr {$yc + $w * 0.5 + 0.16}] [expr {$x0 + $width}] $top
-    rect metal1 $x0 [expr {$yc - $w * 0.5 - 0.16 - $strap}] [expr {$x0 + $width}] [expr {$yc - $w * 0.5 - 0.16}]
-    return [list {*}$columns $top]
-}
-
-# Draw a series string of poly resistor units in one row, with a shorted dummy at each end
-# Units are joined alternately at their top and bottom heads. Returns the two ends as {x y}.
-proc resistor_string {spec x0 y0} {
-    set model [dict get $spec model]
-    set units [dict get $spec units]
-    set dummies [dict get $spec dummies]
-    set l [expr {[dict get $spec l] / double($units)}]
-    set cell [device $model [list w [dict get $spec w] l $l guard 0]]
-    set pitch 1.2
-    set head [expr {$l * 0.5 - 0.055}]
-    set yc [expr {$y0 + $l * 0.5 + 2.3}]
-    set count [expr {$units + 2 * $dummies}]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$x0 + 0.5 + $i * $pitch}]
-        place $cell $x $yc
-        lappend xs $x
-    }
-
-    # Join the units in series
-    for {set i 0} {$i < $units - 1} {incr i} {
-        set a [lindex $xs [expr {$dummies + $i}]]
-        set b [lindex $xs [expr {$dummies + $i + 1}]]
-        if {$i % 2 == 0} {
-            rect metal1 [expr {$a - 0.125}] [expr {$yc + $head + 1.5}] [expr {$b + 0.125}] [expr {$yc + $head + 2.0}]
-        } else {
-            rect metal1 [expr {$a - 0.125}] [expr {$yc - $head - 2.0}] [expr {$b + 0.125}] [expr {$yc - $head - 1.5}]
-        }
-    }
-    set first [lindex $xs $dummies]
-    set last [lindex $xs [expr {$dummies + $units - 1}]]
-    set last_y [expr {$units % 2 ? $yc + $head + 1.75 : $yc - $head - 1.75}]
-
-    # Short each dummy onto the end beside it
-    for {set i 0} {$i < $dummies} {incr i} {
-        set left [lindex $xs $i]
-        set right [lindex $xs end-$i]
-        rect metal1 [expr {$left - 0.125}] [expr {$yc - $head - 2.0}] [expr {$left + 0.125}] [expr {$yc + $head + 2.0}]
-        rect metal1 [expr {$right - 0.125}] [expr {$yc - $head - 2.0}] [expr {$right + 0.125}] [expr {$yc + $head + 2.0}]
-        rect metal1 [expr {$left - 0.125}] [expr {$yc - $head - 2.0}] [expr {$first + 0.125}] [expr {$yc - $head - 1.5}]
-        rect metal1 [expr {$last - 0.125}] [expr {$last_y - 0.25}] [expr {$right + 0.125}] [expr {$last_y + 0.25}]
-    }
-    return [list [list $first [expr {$yc - $head - 1.75}]] [list $last $last_y]]
-}
-
-# Draw a MIM array of nx by ny units with its lower-left at x0, y0, the units' plates joined
-# The bottom plates stay on met3, and the top plates meet on a met4 bar above the array.
-# Returns the array's box and the y range of the bar.
-proc mim_array {spec x0 y0} {
-    set side [dict get $spec side]
-    set nx [dict get $spec nx]
-    set ny [dict get $spec ny]
-    set instance [place [device cap_mim_m3_1 [list w $side l $side nx $nx ny $ny]] 0 0]
-    select cell $instance
-    lassign [box values] bx0 by0 bx1 by1
-    delete
-    set dx [expr {$x0 - $bx0 * 0.005}]
-    set dy [expr {$y0 - $by0 * 0.005}]
-    place [device cap_mim_m3_1 [list w $side l $side nx $nx ny $ny]] $dx $dy
-    set x1 [expr {$x0 + ($bx1 - $bx0) * 0.005}]
-    set y1 [expr {$y0 + ($by1 - $by0) * 0.005}]
-
-    # Join the columns' bottom plates and top plates
-    set pitch [expr {$side + 3.06}]
-    rect metal3 $x0 $y0 $x1 [expr {$y0 + 1.0}]
-    for {set i 0} {$i < $nx} {incr i} {
-        set stub [expr {$x0 + 0.2 + $side * 0.5 - 0.26 + $i * $pitch}]
-        rect metal4 $stub [expr {$y1 - 0.4}] [expr {$stub + 0.52}] [expr {$y1 + 1.0}]
-    }
-    rect metal4 $x0 [expr {$y1 + 0.5}] $x1 [expr {$y1 + 1.0}]
-    return [list $x0 $y0 $x1 $y1 [expr {$y1 + 0.5}] [expr {$y1 + 1.0}]]
-}
-
-# Draw one trim DAC: the reference, the unit array, the switches, the level shift and its MIM
+# Draw one trim DAC: the unit array, the switches, the level shift and its MIM
+# From the left: the vss spine, the iref spine, the unit rows, one met3 column for each drain
+# net, the switches and their bit lines. The level shift and the MIM sit over the array.
 # Returns the ports' places in the DAC's own um.
 proc dac {index} {
-    global sizes unit_groups unit_dummies metal
+    global sizes unit_groups metal
     set name dac$index
-    set strap [dict get $metal gate_strap]
-    set reference [stack ${name}_reference [dict get $sizes dac.reference.bottom] [dict get $sizes dac.reference.top] "" 1]
+    set unit [dict get $sizes $name.unit]
+    set reference [dict get $sizes $name.reference]
+    set array [dict get $sizes $name.array]
+    set track_w [dict get $metal track]
+    set vss_spine [dict get $metal vss_spine]
+    set spine [dict get $metal spine]
     load $name
-    place [dict get $reference cell] 0 0
-    lassign [dict get $reference ibias] rx0 rx1
 
-    # Unit columns
-    set bottom [dict get $sizes dac.unit.bottom]
-    set top [dict get $sizes dac.unit.top]
-    set bottom_nf [dict get $bottom nf]
-    set top_nf [dict get $top nf]
-    set bottom_w [dict get $bottom w]
-    set top_w [dict get $top w]
-    set bottom_width [diffusion_width [dict get $bottom model] $bottom_w [dict get $bottom l] $bottom_nf]
-    set top_width [diffusion_width [dict get $top model] $top_w [dict get $top l] $top_nf]
-    set order [concat [lrepeat $unit_dummies dummy] [interleave $unit_groups] [lrepeat $unit_dummies dummy]]
-    puts "$name: unit order $order"
-    set pitch [expr {max($top_width, $bottom_width) + 1.2}]
-    set ux0 [expr {[dict get $reference width] + 1.0}]
-    set cx0 [expr {$ux0 + [dict get $metal vss_spine] + 1.0}]
-    set ux1 [expr {$cx0 + [llength $order] * $pitch}]
-    set ex0 [expr {$ux1 + 0.5}]
-    set ex1 [expr {$ex0 + [dict get $metal spine]}]
+    # Rows of units, with dummies at both ends of each
+    set order [interleave $unit_groups]
+    set per_row [dict get $array per_row]
+    set dummies [lrepeat [dict get $array dummies] dummy]
+    set rows {}
+    for {set i 0} {$i < [llength $order]} {incr i $per_row} {
+        lappend rows [concat $dummies [lrange $order $i [expr {$i + $per_row - 1}]] $dummies]
+    }
+    foreach row $rows {
+        puts "$name: row $row"
+    }
+
+    # Columns from the left
+    set i0 [expr {$vss_spine + 0.8}]
+    set i1 [expr {$i0 + $spine}]
+    set ux0 [expr {$i1 + 1.0}]
+    set unit_width [spec_width $unit]
+    set reference_width [spec_width $reference]
+    set row_end 0
+    foreach row $rows {
+        set x $ux0
+        foreach group $row {
+            set x [expr {$x + ($group eq "reference" ? $reference_width : $unit_width) + 1.0}]
+        }
+        set row_end [expr {max($row_end, $x - 1.0)}]
+    }
+    set drains {pedestal bit3 bit2 bit1 bit0}
+    set jx {}
+    foreach group $drains {
+        dict set jx $group [expr {$row_end + 1.5 + [dict size $jx] * 1.6}]
+    }
+    set tracks {reference pedestal bit3 bit2 bit1 bit0}
 
     # Rows, taps and tracks from the bottom
-    set taps [list [expr {3.0 + 0.6 + 0.29}]]
-    set yb [expr {[lindex $taps 0] + [tap_offset $bottom]}]
-    set mid0 [expr {$yb + $bottom_w * 0.5 + 0.16 + $strap + 0.6}]
-    set groups [dict keys $unit_groups]
-    set mid_track {}
-    foreach group $groups {
-        dict set mid_track $group [expr {$mid0 + [llength $mid_track] / 2}]
+    set w [dict get $unit w]
+    set strap [dict get $metal gate_strap]
+    set yt [expr {3.0 + 0.6 + 0.29}]
+    set row_places {}
+    foreach row $rows {
+        set yc [expr {$yt + [tap_offset $unit]}]
+        set track0 [expr {$yc + $w * 0.5 + 0.16 + $strap + 0.6}]
+        lappend row_places [list $yt $yc $track0]
+        set yt [expr {$track0 + [llength $tracks] - 0.5 + 0.4 + 0.25 + 0.29}]
     }
-    lappend taps [expr {$mid0 + ([llength $groups] - 1) + 0.5 + 0.4 + 0.25}]
-    set yt [expr {[lindex $taps 1] + [tap_offset $top]}]
-    lappend taps [expr {$yt + [tap_offset $top]}]
-    set drain0 [expr {[lindex $taps 2] + 0.25 + 0.4}]
-    set drain_track [dict create iref $drain0 pedestal [expr {$drain0 + 1.0}]]
-    foreach group [lrange $groups 1 end] {
-        dict set drain_track $group [expr {$drain0 + [dict size $drain_track]}]
-    }
-    set channel_top [expr {$drain0 + [dict size $drain_track] - 0.5}]
+    set array_top [expr {$track0 + [llength $tracks] - 0.5}]
 
-    # Draw each unit, and its met3 column to the vss bus, its mid track and its drain track
+    # Draw each unit with its met3 columns to the tap below and to its drain track
     # A dummy has every terminal on iref, so it carries no current and drops out of the match.
-    set i 0
-    foreach group $order {
-        set x [expr {$cx0 + $i * $pitch}]
-        set bx [expr {$x + ($top_width - $bottom_width) * 0.5}]
-        set bends [mos_row $bottom $bottom_nf $bx $yb]
-        set tends [mos_row $top $top_nf $x $yt]
-        set xc [expr {$x + $top_width * 0.5}]
-        set c0 [expr {$xc - 0.5}]
-        set c1 [expr {$xc + 0.5}]
-        if {$group eq "dummy"} {
-            rect metal3 $c0 [expr {$yb - $bottom_w * 0.5}] $c1 [expr {$drain0 + 0.5}]
-            land $c0 $c1 {*}$bends [expr {$yb - $bottom_w * 0.5}] [expr {$yb - 0.15}]
-            land $c0 $c1 {*}$bends [expr {$yb + 0.15}] [expr {$yb + $bottom_w * 0.5}]
-            land $c0 $c1 {*}$tends [expr {$yt - $top_w * 0.5}] [expr {$yt - 0.15}]
-            land $c0 $c1 {*}$tends [expr {$yt + 0.15}] [expr {$yt + $top_w * 0.5}]
-            land $c0 $c1 $c0 $c1 $drain0 [expr {$drain0 + 0.5}]
-        } else {
-            set track [dict get $mid_track $group]
-            set drain [dict get $drain_track $group]
-            rect metal3 $c0 1.0 $c1 [expr {$yb - 0.15}]
-            land $c0 $c1 {*}$bends [expr {$yb - $bottom_w * 0.5}] [expr {$yb - 0.15}]
-            land $c0 $c1 $c0 $c1 [expr {[lindex $taps 0] - 0.25}] [expr {[lindex $taps 0] + 0.25}]
-            rect metal3 $c0 [expr {$yb + 0.15}] $c1 [expr {$yt - 0.15}]
-            land $c0 $c1 {*}$bends [expr {$yb + 0.15}] [expr {$yb + $bottom_w * 0.5}]
-            land $c0 $c1 {*}$tends [expr {$yt - $top_w * 0.5}] [expr {$yt - 0.15}]
-            land $c0 $c1 $c0 $c1 $track [expr {$track + 0.5}]
-            rect metal3 $c0 [expr {$yt + 0.15}] $c1 [expr {$drain + 0.5}]
-            land $c0 $c1 {*}$tends [expr {$yt + 0.15}] [expr {$yt + $top_w * 0.5}]
-            land $c0 $c1 $c0 $c1 $drain [expr {$drain + 0.5}]
+    foreach row $rows place $row_places {
+        lassign $place yt yc track0
+        set x $ux0
+        foreach group $row {
+            set spec [expr {$group eq "reference" ? $reference : $unit}]
+            set ends [mos_row $spec [dict get $spec nf] $x $yc]
+            set ws [dict get $spec w]
+            if {$ws != $w} {
+                gate_straps $spec $yc {*}$ends [expr {($w - $ws) * 0.5 + $strap}]
+            }
+            set xc [expr {$x + [spec_width $spec] * 0.5}]
+            set c0 [expr {$xc - 0.5}]
+            set c1 [expr {$xc + 0.5}]
+            if {$group eq "dummy"} {
+                rect metal3 $c0 [expr {$yc - $ws * 0.5}] $c1 [expr {$track0 + $track_w}]
+                land $c0 $c1 {*}$ends [expr {$yc - $ws * 0.5}] [expr {$yc - 0.15}]
+                land $c0 $c1 {*}$ends [expr {$yc + 0.15}] [expr {$yc + $ws * 0.5}]
+                land $c0 $c1 $c0 $c1 $track0 [expr {$track0 + $track_w}]
+            } else {
+                set track [expr {$track0 + [lsearch $tracks $group]}]
+                rect metal3 $c0 [expr {$yt - 0.25}] $c1 [expr {$yc - 0.15}]
+                land $c0 $c1 $c0 $c1 [expr {$yt - 0.25}] [expr {$yt + 0.25}]
+                land $c0 $c1 {*}$ends [expr {$yc - $ws * 0.5}] [expr {$yc - 0.15}]
+                rect metal3 $c0 [expr {$yc + 0.15}] $c1 [expr {$track + $track_w}]
+                land $c0 $c1 {*}$ends [expr {$yc + 0.15}] [expr {$yc + $ws * 0.5}]
+                land $c0 $c1 $c0 $c1 $track [expr {$track + $track_w}]
+            }
+            set x [expr {[lindex $ends 1] + 1.0}]
         }
-        incr i
-    }
+        set end [expr {$x - 1.0}]
 
-    # Draw the gate straps, taps, spine and buses of the array
-    gate_straps $bottom $yb $cx0 $ex1
-    gate_straps $top $yt $cx0 $ex1
-    rect metal1 $ex0 [expr {$yb - $bottom_w * 0.5 - 0.16 - $strap}] $ex1 [expr {$drain0 + 0.5}]
-    via via1 [expr {$ex0 + 0.2}] [expr {$drain0 + 0.12}] [expr {$ex1 - 0.2}] [expr {$drain0 + 0.38}]
-    set vss_spine [dict get $metal vss_spine]
-    foreach yc $taps {
-        tap thin [expr {$cx0 - 0.5}] [expr {$ex0 - 0.4}] $yc [expr {$cx0 - 0.45}] [expr {$ex0 - 0.35}] $ux0 [expr {$ex0 - 0.35}]
-        land $ux0 [expr {$ux0 + $vss_spine}] $ux0 $ex0 [expr {$yc - 0.25}] [expr {$yc + 0.25}]
-    }
-    rect metal3 $ux0 1.0 [expr {$ux0 + $vss_spine}] [expr {[lindex $taps 2] + 0.25}]
-    foreach group $groups {
-        set track [dict get $mid_track $group]
-        rect metal2 $cx0 $track $ux1 [expr {$track + 0.5}]
-    }
-    rect metal2 $rx0 $drain0 $ex1 [expr {$drain0 + 0.5}]
-    via via1 [expr {$rx0 + 0.2}] [expr {$drain0 + 0.12}] [expr {$rx1 - 0.2}] [expr {$drain0 + 0.38}]
-
-    # Draw the switches above the drain channel, each a met3 column to gbias and one to its bit
-    set x [expr {$ex1 + 1.5}]
-    set bits {}
-    foreach group [lrange $groups 1 end] {
-        set bit [string index $group end]
-        set spec [dict get $sizes dac.switch.$bit]
-        set w [dict get $spec w]
-        set yc [expr {$channel_top + 1.5 + $w * 0.5 + 0.16 + $strap}]
-        lassign [switch_device $spec $x $yc] xd xs strap_top
-        foreach column [list $xd $xs] target [list pedestal $group] {
-            set track [dict get $drain_track $target]
-            rect metal3 [expr {$column - 0.2}] $track [expr {$column + 0.2}] $yc
-            via via2 [expr {$column - 0.14}] [expr {$track + 0.11}] [expr {$column + 0.14}] [expr {$track + 0.39}]
+        # Draw the row's gate straps, tap and tracks
+        gate_straps $unit $yc $i0 $end
+        tap thin [expr {$ux0 - 0.3}] [expr {$end + 0.3}] $yt [expr {$ux0 - 0.25}] [expr {$end + 0.25}] 0 [expr {$end + 0.25}]
+        land 0 $vss_spine 0 $end [expr {$yt - 0.25}] [expr {$yt + 0.25}]
+        rect metal2 $i0 $track0 $end [expr {$track0 + $track_w}]
+        via via1 [expr {$i0 + 0.2}] [expr {$track0 + 0.12}] [expr {$i1 - 0.2}] [expr {$track0 + 0.38}]
+        foreach group $drains {
+            set track [expr {$track0 + [lsearch $tracks $group]}]
+            set x0 [dict get $jx $group]
+            rect metal2 $ux0 $track [expr {$x0 + 1.0}] [expr {$track + $track_w}]
+            land $x0 [expr {$x0 + 1.0}] $x0 [expr {$x0 + 1.0}] $track [expr {$track + $track_w}]
         }
-        lappend bits $bit [list $x $strap_top]
-        set x [expr {$xs + 2.0}]
     }
-    set switches_end $x
-    foreach group [lrange $groups 1 end] {
-        set track [dict get $drain_track $group]
-        rect metal2 $cx0 $track $switches_end [expr {$track + 0.5}]
+    set first_track [expr {[lindex $row_places 0 2] + 1}]
+
+    # Draw the switches over the array, each with its drain out to the pedestal column and its
+    # source to its bit's column, and its gate out to a bit line on the right
+    set spec [dict get $sizes $name.switch]
+    set sw [dict get $spec w]
+    set sx0 [expr {[dict get $jx bit0] + 1.0 + 1.2}]
+    set sx1 [expr {$sx0 + [diffusion_width [dict get $spec model] $sw [dict get $spec l] 8]}]
+    set yt [expr {$array_top + 1.5 + 0.29}]
+    set taps [list $yt]
+    set switch_places {}
+    foreach bit {3 2 1 0} {
+        set switch [dict replace $spec nf [expr {1 << $bit}]]
+        set yc [expr {$yt + [tap_offset $switch]}]
+        mos_row $switch [expr {1 << $bit}] $sx0 $yc
+        lappend switch_places $bit $yc
+        set yt [expr {$yc + [tap_offset $switch]}]
+        lappend taps $yt
     }
+    set switches_top [expr {$yt + 0.29}]
 
-    # Draw the level-shift string, its vrep end rising to met3
-    set spec [dict get $sizes dac$index.level_shift]
-    lassign [resistor_string $spec $switches_end [expr {$channel_top + 1.0}]] gbias_end vrep_end
-    lassign $gbias_end gx gy
-    via via1 [expr {$gx - 0.13}] [expr {$gy - 0.13}] [expr {$gx + 0.13}] [expr {$gy + 0.13}]
-    via via2 [expr {$gx - 0.14}] [expr {$gy - 0.14}] [expr {$gx + 0.14}] [expr {$gy + 0.14}]
-    set track [dict get $drain_track pedestal]
-    rect metal3 [expr {$gx - 0.2}] $track [expr {$gx + 0.2}] $gy
-    via via2 [expr {$gx - 0.14}] [expr {$track + 0.11}] [expr {$gx + 0.14}] [expr {$track + 0.39}]
-    lassign $vrep_end vx vy
-    via via1 [expr {$vx - 0.13}] [expr {$vy - 0.13}] [expr {$vx + 0.13}] [expr {$vy + 0.13}]
-    via via2 [expr {$vx - 0.14}] [expr {$vy - 0.14}] [expr {$vx + 0.14}] [expr {$vy + 0.14}]
-    via via3 [expr {$vx - 0.2}] [expr {$vy - 0.2}] [expr {$vx + 0.2}] [expr {$vy + 0.2}]
-    set string_end [expr {$vx + 2.5 * [dict get $spec dummies] + 1.0}]
+    # Tie the switches' taps to a vss column beside them, down to the vss bus
+    set sv0 [expr {$sx1 + 0.6}]
+    set sv1 [expr {$sv0 + 1.0}]
+    foreach yt $taps {
+        tap thin [expr {$sx0 - 0.3}] [expr {$sx1 + 0.3}] $yt [expr {$sx0 - 0.25}] [expr {$sx1 + 0.25}] [expr {$sx0 - 0.25}] $sv1
+        land $sv0 $sv1 $sv0 $sv1 [expr {$yt - 0.25}] [expr {$yt + 0.25}]
+    }
+    rect metal3 $sv0 1.0 $sv1 [expr {[lindex $taps end] + 0.25}]
+    set line0 [expr {$sv1 + 0.8}]
+    set k 0
+    set bit_lines {}
+    foreach {bit yc} $switch_places {
+        set switch [dict replace $spec nf [expr {1 << $bit}]]
+        set bx [expr {$line0 + $k * 1.2}]
+        gate_straps $switch $yc $sx0 [expr {$bx + 0.5}]
+        rect metal1 $bx 0 [expr {$bx + 0.5}] [expr {$yc + $sw * 0.5 + 0.66}]
+        lappend bit_lines $bit $bx
+        set px [dict get $jx pedestal]
+        rect metal2 $px [expr {$yc + 0.15}] $sx0 [expr {$yc + $sw * 0.5}]
+        land $px [expr {$px + 1.0}] $px [expr {$px + 1.0}] [expr {$yc + 0.15}] [expr {$yc + $sw * 0.5}]
+        set dx [dict get $jx bit$bit]
+        rect metal2 $dx [expr {$yc - $sw * 0.5}] $sx0 [expr {$yc - 0.15}]
+        land $dx [expr {$dx + 1.0}] $dx [expr {$dx + 1.0}] [expr {$yc - $sw * 0.5}] [expr {$yc - 0.15}]
+        rect metal3 $dx $first_track [expr {$dx + 1.0}] [expr {$yc - 0.15}]
+        incr k
+    }
+    set right [expr {$line0 + $k * 1.2 + 0.5}]
 
-    # Draw the gbias MIM over the vss bus, its top plate reached from the gbias track through met3
-    set mim [mim_array [dict get $sizes dac.decoupling] [expr {$string_end + 2.5}] 1.0]
-    lassign $mim mx0 my0 mx1 my1 bar0 bar1
-    set gx [expr {$string_end + 0.3}]
-    rect metal2 $cx0 $track $gx [expr {$track + 0.5}]
-    via via2 [expr {$gx - 0.6}] [expr {$track + 0.11}] [expr {$gx - 0.3}] [expr {$track + 0.39}]
-    rect metal3 [expr {$gx - 0.7}] [expr {$track - 0.1}] [expr {$gx + 0.3}] $bar1
-    via via3 [expr {$gx - 0.6}] [expr {$bar0 + 0.05}] [expr {$gx + 0.2}] [expr {$bar1 - 0.05}]
-    rect metal4 [expr {$gx - 0.7}] $bar0 $mx1 $bar1
+    # Draw the level shift left of the pedestal column, its gbias bar out to that column
+    set px [dict get $jx pedestal]
+    set shift [dict get $sizes $name.level_shift]
+    set shift_width [expr {([dict get $shift units] + 2 * [dict get $shift dummies]) * 1.9 + 1.0}]
+    set band [expr {$array_top + 1.5}]
+    lassign [resistor_array $shift [expr {$px - 1.5 - $shift_width}] $band] lx0 lx1 gy vy first last
+    rect metal1 $lx1 [expr {$gy - 0.25}] [expr {$px + 0.7}] [expr {$gy + 0.25}]
+    via via1 [expr {$px + 0.2}] [expr {$gy - 0.2}] [expr {$px + 0.8}] [expr {$gy + 0.2}]
+    via via2 [expr {$px + 0.2}] [expr {$gy - 0.2}] [expr {$px + 0.8}] [expr {$gy + 0.2}]
 
-    # Draw the vss bus under everything
-    set right [expr {max($mx1, $string_end) + 0.5}]
+    # Draw the MIM left of the level shift, its top bar out to the pedestal column and its
+    # bottom plates to the vss spine
+    lassign [mim_array [dict get $sizes $name.capacitor] [expr {$vss_spine + 1.5}] $band] mx0 my0 mx1 my1 bar0 bar1
+    if {$mx1 > $lx0 - 1.0} {
+        puts "$name: the MIM overlaps the level shift"
+    }
+    rect metal4 $mx1 $bar0 [expr {$px + 1.0}] $bar1
+    via via3 [expr {$px + 0.2}] [expr {$bar0 + 0.05}] [expr {$px + 0.8}] [expr {$bar1 - 0.05}]
+    rect metal3 0 $my0 $mx0 [expr {$my0 + 1.0}]
+
+    # Draw the pedestal column up to the top edge, and the vrep stub
+    set height [expr {max($bar1, $switches_top, $vy + 0.25) + 2.0}]
+    rect metal3 $px $first_track [expr {$px + 1.0}] $height
+    set vx [expr {($first + $last) * 0.5}]
+    rect metal1 [expr {$vx - 0.5}] $vy [expr {$vx + 0.5}] $height
+
+    # Draw the spines and the vss bus
+    rect metal3 0 1.0 $vss_spine $height
     rect metal3 0 1.0 $right 3.0
-    set height [expr {max($my1, [dict get $reference height], $channel_top + 30)}]
-    foreach {bit place} $bits {
-        lassign $place x y
-        rect metal1 $x [expr {$y - 0.1}] [expr {$x + 0.5}] $height
-    }
-    return [dict create cell $name width $right height $height iref [list $rx0 $rx1 $drain0] \
-        gbias [list [expr {$gx - 0.7}] $bar0 [expr {$gx + 0.3}] $bar1] vrep [list $vx $vy] bits $bits]
-}
+    rect metal1 $i0 0 $i1 [expr {[lindex $row_places end 2] + $track_w}]
 
-# Gate feeds
-
-# Draw a vertical feed resistor centred on x, its top head ending at y
-# Returns the centre line's x and the y of its top and bottom heads.
-proc gate_feed {spec x y} {
-    set l [dict get $spec l]
-    set yc [expr {$y - $l * 0.5 - 2.05}]
-    place [device [dict get $spec model] [list w [dict get $spec w] l $l guard 0]] $x $yc
-    return [list $x [expr {$yc + $l * 0.5 + 1.0}] [expr {$yc - $l * 0.5 - 1.0}]]
-}
-
-# Drop a met1 point to met4 through a stacked via
-proc stack_via {x y} {
-    via via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    return [dict create cell $name width $right height $height iref [list $i0 $i1] \
+        gbias [list $px [expr {$px + 1.0}]] vrep [list [expr {$vx - 0.5}] [expr {$vx + 0.5}]] bits $bit_lines]
 }
 
 # Label a port on a rectangle of metal drawn in the top cell
@@ -670,139 +911,194 @@ proc pin {name layer x0 y0 x1 y1} {
     port make [incr port_index]
 }
 
+# Name an internal net on a rectangle of metal drawn in the top cell
+proc name_net {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box values [at $x0]um [at $y0]um [at $x1]um [at $y1]um
+    label $name c $layer
+}
+
 # Top cell
 
+# Join a DAC's gbias to its cell's feed and its vrep to the cell's vrep spine, in the gap between them
+# Returns a place on the gbias route for its label.
+proc dac_link {stack dac x dac_top stack_y} {
+    set route [expr {$dac_top + 1.0}]
+    lassign [dict get $dac gbias] g0 g1
+    lassign [dict get $dac vrep] e0 e1
+    lassign [dict get $stack input] ix iy
+    lassign [dict get $stack vrep] r0 r1
+    set gx [expr {$x + ($g0 + $g1) * 0.5}]
+    set fx [expr {$x + $ix}]
+    rect metal3 [expr {$gx - 0.5}] $dac_top [expr {$gx + 0.5}] [expr {$route + 1.5}]
+    rect metal3 [expr {min($gx, $fx) - 0.5}] [expr {$route + 0.5}] [expr {max($gx, $fx) + 0.5}] [expr {$route + 1.5}]
+    rect metal3 [expr {$fx - 0.5}] [expr {$route + 0.5}] [expr {$fx + 0.5}] [expr {$stack_y + $iy}]
+    set vx [expr {$x + ($e0 + $e1) * 0.5}]
+    set rx [expr {$x + ($r0 + $r1) * 0.5}]
+    set vy [expr {$route + 4.0}]
+    rect metal1 [expr {$vx - 0.5}] $dac_top [expr {$vx + 0.5}] [expr {$vy + 0.5}]
+    via via1 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$vx + 0.3}] [expr {$vy + 0.3}]
+    rect metal2 [expr {min($vx, $rx) - 0.5}] [expr {$vy - 0.5}] [expr {max($vx, $rx) + 0.5}] [expr {$vy + 0.5}]
+    via via1 [expr {$rx - 0.3}] [expr {$vy - 0.3}] [expr {$rx + 0.3}] [expr {$vy + 0.3}]
+    rect metal1 [expr {$rx - 0.5}] [expr {$vy - 0.5}] [expr {$rx + 0.5}] [expr {$stack_y + 1.0}]
+    return [list [expr {$gx - 0.5}] $dac_top [expr {$gx + 0.5}] [expr {$dac_top + 1.0}]]
+}
+
+# Draw the main's MIMs with their bottom edge at y, their top bars up to the main's feed and vrep spines at stack_y
+proc main_mims {stack stack_y y} {
+    global sizes
+    lassign [dict get $stack feed] f0 f1
+    lassign [dict get $stack vrep] r0 r1
+    set comp [dict get $sizes main.compensation]
+    set cdec [dict get $sizes main.decoupling]
+    lassign [mim_array $comp [expr {$f1 - [dict get $comp side] - 1.0}] $y] mx0 my0 mx1 my1 bar0 bar1
+    rect metal3 0 $y $mx0 [expr {$y + 1.0}]
+    lassign [mim_array $cdec [expr {$mx0 - 6.0 - [dict get $cdec side]}] $y] dx0 dy0 dx1 dy1 dbar0 dbar1
+    set fx [expr {($f0 + $f1) * 0.5}]
+    via_stack [expr {$fx - 0.3}] [expr {$stack_y + 0.1}] [expr {$fx + 0.3}] [expr {$stack_y + 0.7}]
+    rect metal4 [expr {$fx - 0.5}] $bar0 [expr {$fx + 0.5}] [expr {$stack_y + 0.8}]
+    set rx [expr {($r0 + $r1) * 0.5}]
+    via_stack [expr {$rx - 0.3}] [expr {$stack_y + 0.1}] [expr {$rx + 0.3}] [expr {$stack_y + 0.7}]
+    set ry [expr {$bar1 + 2.0}]
+    rect metal4 [expr {$rx - 0.5}] [expr {$ry - 0.5}] [expr {$rx + 0.5}] [expr {$stack_y + 0.8}]
+    rect metal4 [expr {$dx0 + 1.0}] [expr {$ry - 0.5}] [expr {$rx + 0.5}] [expr {$ry + 0.5}]
+    rect metal4 [expr {$dx0 + 1.0}] $dbar0 [expr {$dx0 + 2.0}] $ry
+}
+
 # Draw kowhai_core and write its GDS
+# The left column holds, from the bottom, DAC 1, peak-1, the main's MIMs and the main. The
+# right column holds DAC 2 under peak-2. The drains face the top edge (peak-1's runs out to the
+# left edge), and the DAC inputs lie on the bottom edge.
 proc core {gds} {
     global sizes port_index
     set port_index 0
 
-    # Build the blocks
+    # Build the blocks with the feeds' top heads at one height, the tallest feed 0.6 um off the bottom edge
+    set head 0
     foreach name {main peak1 peak2} {
-        set current [dict get $::peak_ma $name]
-        set info($name) [stack ${name}_stack [dict get $sizes $name.lower] [dict get $sizes $name.upper] \
-            [dict get $sizes $name.replica] $current]
+        set feed [dict get $sizes $name.feed]
+        set head [expr {max($head, 0.6 + [resistor_height $feed] * 0.5 + [dict get $feed l] * 0.5 + 1.0)}]
+    }
+    foreach name {main peak1 peak2} {
+        set info($name) [stack $name $head]
     }
     set info(dac1) [dac 1]
     set info(dac2) [dac 2]
     load kowhai_core
 
-    # Place the DACs, the second mirrored so that each DAC's outputs lie under its own cell
-    set dac_width [expr {max([dict get $info(dac1) width], [dict get $info(dac2) width])}]
-    set width [expr {$dac_width + 3.0}]
-    set dac2_width [dict get $info(dac2) width]
-    place dac2 $dac2_width 0 h
-    set dac1_y [expr {[dict get $info(dac2) height] + 3.0}]
-    place dac1 0 $dac1_y
-    set bias_y [expr {$dac1_y + [dict get $info(dac1) height] + 2.0}]
-    set stack_y [expr {$bias_y + 20.0}]
+    # Place the left column from the bottom
+    set gap 8.0
+    set left [expr {max([dict get $info(peak1) width], [dict get $info(dac1) width], [dict get $info(main) width] + 5.0)}]
+    set x(peak1) 0
+    set x(main) 0
+    set dac_top(peak1) [dict get $info(dac1) height]
+    set y(peak1) [expr {$dac_top(peak1) + $gap}]
+    set peak1_top [expr {$y(peak1) + [dict get $info(peak1) height]}]
+    set mims_y [expr {$peak1_top + 5.0}]
+    set y(main) [expr {$mims_y + [dict get $sizes main.compensation side] + 6.0 + $gap}]
+    place dac1 0 0
+    place [dict get $info(peak1) cell] 0 $y(peak1)
+    place [dict get $info(main) cell] 0 $y(main)
 
-    # Place the cells: peak-2 over the mirrored DAC, peak-1 over the other, the main between
-    set x(peak2) 0
-    set x(peak1) [expr {$width - [dict get $info(peak1) width] - 3.0}]
-    set x(main) [expr {[dict get $info(peak2) width] + 20.0}]
-    foreach name {main peak1 peak2} {
-        place ${name}_stack $x($name) $stack_y
-    }
-    puts "core: DACs [format %.1f $dac_width] um wide, cells from y [format %.1f $stack_y] um"
+    # Place the right column
+    set x(peak2) [expr {$left + 3.0}]
+    set dac_top(peak2) [dict get $info(dac2) height]
+    set y(peak2) [expr {$dac_top(peak2) + $gap}]
+    place dac2 $x(peak2) 0
+    place [dict get $info(peak2) cell] $x(peak2) $y(peak2)
+    set right [expr {$x(peak2) + max([dict get $info(peak2) width], [dict get $info(dac2) width])}]
+    puts "core: columns [format %.1f $left] and [format %.1f [expr {$right - $x(peak2)}]] um wide"
 
-    # Join the vss buses and tie the DACs up both edges
-    set bus0 [expr {$stack_y + 1.0}]
-    rect metal3 0 $bus0 $width [expr {$bus0 + 2.0}]
-    rect metal3 0 [expr {$dac1_y + 1.0}] 2.0 [expr {$bus0 + 2.0}]
-    rect metal3 [expr {$dac2_width - 1.0}] 1.0 $width 3.0
-    rect metal3 [expr {$width - 2.0}] 1.0 $width [expr {$bus0 + 2.0}]
-
-    # Draw the main decoupling MIM beside the main cell, on the vss bus
-    set main_right [expr {$x(main) + [dict get $info(main) width]}]
-    lassign [mim_array [dict get $sizes main.decoupling] [expr {$main_right + 3.0}] $bus0] mx0 my0 mx1 my1 bar0 bar1
-
-    # Feed each gate, and bring each bias node down into the bias row
-    set gbias_y [expr {$bias_y + 2.0}]
-    set vrep_y [expr {$stack_y - 1.8}]
-    foreach name {main peak1 peak2} {
-        set x0 $x($name)
-        lassign [dict get $info($name) gate] g0 g1
-        lassign [dict get $info($name) ibias] i0 i1
-        set gx [expr {$x0 + ($g0 + $g1) * 0.5}]
-        set ix [expr {$x0 + ($i0 + $i1) * 0.5}]
-        lassign [gate_feed [dict get $sizes $name.feed] $gx [expr {$stack_y - 3.0}]] fx ftop fbottom
-        set gate_port [expr {$name eq "main" ? "g_m" : "g_p[string index $name end]"}]
-        set ibias_port [expr {$name eq "main" ? "ibias_m" : "ibias_p[string index $name end]"}]
-        pin $gate_port metal1 [expr {$x0 + $g0}] $ftop [expr {$x0 + $g1}] [expr {$stack_y + 0.5}]
-        if {$name eq "main"} {
-            pin $ibias_port metal1 [expr {$x0 + $i0}] [expr {$fbottom - 0.5}] [expr {$x0 + $i1}] [expr {$stack_y + 0.5}]
-            rect metal1 [expr {$fx - 0.5}] [expr {$fbottom - 0.5}] [expr {$x0 + $i1}] [expr {$fbottom + 0.5}]
-            stack_via $ix [expr {$stack_y - 1.0}]
-            rect metal4 [expr {$ix - 0.5}] [expr {$stack_y - 1.5}] [expr {$ix + 0.5}] $bar1
-            rect metal4 [expr {$ix - 0.5}] $bar0 $mx0 $bar1
-            continue
-        }
-        pin $ibias_port metal1 [expr {$x0 + $i0}] [expr {$vrep_y - 0.5}] [expr {$x0 + $i1}] [expr {$stack_y + 0.5}]
-
-        # Route the DAC's gbias and vrep up in met4
-        # The gbias run turns onto met3 so that it can cross the vrep riser.
-        set dac [expr {$name eq "peak1" ? "dac1" : "dac2"}]
-        lassign [dict get $info($dac) gbias] b0 b1 b2 b3
-        lassign [dict get $info($dac) vrep] vx vy
-        if {$dac eq "dac1"} {
-            set dx 0
-            set dy $dac1_y
-            set bx [expr {($b0 + $b2) * 0.5}]
-        } else {
-            set dx $dac2_width
-            set dy 0
-            set bx [expr {$dac2_width - ($b0 + $b2) * 0.5}]
-            set vx [expr {-$vx}]
-        }
-        set vx [expr {$dx + $vx}]
-        rect metal4 [expr {$bx - 0.5}] [expr {$dy + $b1}] [expr {$bx + 0.5}] [expr {$gbias_y + 0.5}]
-        via via3 [expr {$bx - 0.2}] [expr {$gbias_y - 0.2}] [expr {$bx + 0.2}] [expr {$gbias_y + 0.2}]
-        rect metal3 [expr {min($bx, $fx) - 0.5}] [expr {$gbias_y - 0.5}] [expr {max($bx, $fx) + 0.5}] [expr {$gbias_y + 0.5}]
-        rect metal1 [expr {$fx - 0.5}] $gbias_y [expr {$fx + 0.5}] $fbottom
-        stack_via $fx $gbias_y
-        rect metal4 [expr {$vx - 0.5}] [expr {$dy + $vy - 0.5}] [expr {$vx + 0.5}] [expr {$vrep_y + 0.5}]
-        rect metal4 [expr {min($vx, $ix) - 0.5}] [expr {$vrep_y - 0.5}] [expr {max($vx, $ix) + 0.5}] [expr {$vrep_y + 0.5}]
-        stack_via $ix $vrep_y
+    # Join each DAC to its cell
+    foreach name {peak1 peak2} dac {dac1 dac2} {
+        set label($name) [dac_link $info($name) $info($dac) $x($name) $dac_top($name) $y($name)]
     }
 
-    # Label the drains, cascode gates and vss
-    foreach name {main peak1 peak2} port {d_m d_p1 d_p2} {
-        lassign [dict get $info($name) drain] d0 d1 d2 d3
-        pin $port metal3 [expr {$x($name) + $d0}] [expr {$stack_y + $d1}] [expr {$x($name) + $d2}] [expr {$stack_y + $d3}]
-    }
-    set top 0
-    foreach name {main peak1 peak2} {
-        set top [expr {max($top, $stack_y + [dict get $info($name) height])}]
-    }
-    lassign [dict get $info(main) cas] c0 c1
-    pin vcas_m metal1 [expr {$x(main) + $c0}] [expr {$stack_y + [dict get $info(main) height] - 0.5}] \
-        [expr {$x(main) + $c1}] [expr {$stack_y + [dict get $info(main) height]}]
-    foreach name {peak1 peak2} {
+    # Draw the main's MIMs under it
+    main_mims $info(main) $y(main) $mims_y
+
+    # Join each DAC's vss spine to its cell's, the DAC buses along the bottom, and the main's
+    # MIMs to the main
+    # Each cell's own current leaves through the vss pin on its bus, so the spines carry little.
+    # The main's vss is a piece of its own, because peak-1's drain bus runs out to the left edge.
+    rect metal3 0 0 2.0 [expr {$y(peak1) + 1.0}]
+    rect metal3 $x(peak2) 0 [expr {$x(peak2) + 2.0}] [expr {$y(peak2) + 1.0}]
+    rect metal3 0 1.0 $right 3.0
+    rect metal3 0 $mims_y 2.0 [expr {$y(main) + 1.0}]
+
+    # Bring peak-1's cascode and vdd up beside the main to the bars over the cells
+    set top [expr {max($y(main) + [dict get $info(main) height], $y(peak2) + [dict get $info(peak2) height])}]
+    set cas_y [expr {$top + 0.5}]
+    set vdd_y [expr {$top + 2.5}]
+    set riser [expr {[dict get $info(main) width] + 1.0}]
+    lassign [dict get $info(peak1) vdd] n0 n1
+    rect metal3 $n0 [expr {$peak1_top - 0.5}] $n1 [expr {$peak1_top + 1.5}]
+    rect metal3 [expr {min($n0, $riser)}] [expr {$peak1_top + 0.5}] [expr {max($n1, $riser + 1.0)}] [expr {$peak1_top + 1.5}]
+    rect metal3 $riser [expr {$peak1_top + 0.5}] [expr {$riser + 1.0}] [expr {$vdd_y + 1.0}]
+    land $riser [expr {$riser + 1.0}] $riser [expr {$riser + 1.0}] $vdd_y [expr {$vdd_y + 1.0}]
+    lassign [dict get $info(peak1) cas] c0 c1
+    set cas_x [expr {$riser + 2.0}]
+    rect metal1 $c0 [expr {$peak1_top - 0.5}] $c1 [expr {$peak1_top + 3.5}]
+    via via1 [expr {$c0 + 0.2}] [expr {$peak1_top + 2.7}] [expr {$c1 - 0.2}] [expr {$peak1_top + 3.3}]
+    rect metal2 [expr {min($c0, $cas_x)}] [expr {$peak1_top + 2.5}] [expr {max($c1, $cas_x + 1.0)}] [expr {$peak1_top + 3.5}]
+    rect metal2 $cas_x [expr {$peak1_top + 2.5}] [expr {$cas_x + 1.0}] [expr {$cas_y + 1.0}]
+    set cas(peak1) [list $cas_x [expr {$cas_x + 1.0}]]
+    set vdd(peak1) [list $riser [expr {$riser + 1.0}]]
+
+    # Bring the main's and peak-2's cascode and vdd up to the bars
+    foreach name {main peak2} {
+        set height [expr {$y($name) + [dict get $info($name) height]}]
         lassign [dict get $info($name) cas] c0 c1
-        rect metal1 [expr {$x($name) + $c0}] [expr {$stack_y + [dict get $info($name) height] - 0.5}] [expr {$x($name) + $c1}] [expr {$top + 1.5}]
-        via via1 [expr {$x($name) + $c0 + 0.2}] [expr {$top + 0.7}] [expr {$x($name) + $c1 - 0.2}] [expr {$top + 1.3}]
-        set cas($name) [list [expr {$x($name) + $c0}] [expr {$x($name) + $c1}]]
-    }
-    pin vcas_p metal2 [lindex $cas(peak2) 0] [expr {$top + 0.5}] [lindex $cas(peak1) 1] [expr {$top + 1.5}]
-    pin vss metal3 0 $bus0 $width [expr {$bus0 + 2.0}]
-
-    # Label the DAC inputs
-    foreach dac {dac1 dac2} index {1 2} {
-        lassign [dict get $info($dac) iref] r0 r1 ry
-        if {$dac eq "dac1"} {
-            pin idac1 metal1 $r0 [expr {$dac1_y + $ry + 1.0}] $r1 [expr {$dac1_y + $ry + 2.0}]
+        set c0 [expr {$x($name) + $c0}]
+        set c1 [expr {$x($name) + $c1}]
+        if {$name eq "main"} {
+            pin vcas_m metal1 $c0 [expr {$height - 0.5}] $c1 [expr {$cas_y + 1.0}]
         } else {
-            pin idac2 metal1 [expr {$dac2_width - $r1}] [expr {$ry + 1.0}] [expr {$dac2_width - $r0}] [expr {$ry + 2.0}]
+            rect metal1 $c0 [expr {$height - 0.5}] $c1 [expr {$cas_y + 1.0}]
+            via via1 [expr {$c0 + 0.2}] [expr {$cas_y + 0.2}] [expr {$c1 - 0.2}] [expr {$cas_y + 0.8}]
+            set cas($name) [list $c0 $c1]
         }
-        set height [dict get $info($dac) height]
-        foreach {bit place} [dict get $info($dac) bits] {
-            set bx [lindex $place 0]
-            if {$dac eq "dac1"} {
-                pin trim1_$bit metal1 $bx [expr {$dac1_y + $height - 0.5}] [expr {$bx + 0.5}] [expr {$dac1_y + $height}]
-            } else {
-                pin trim2_$bit metal1 [expr {$dac2_width - $bx - 0.5}] [expr {$height - 0.5}] [expr {$dac2_width - $bx}] $height
-            }
+        lassign [dict get $info($name) vdd] n0 n1
+        set n0 [expr {$x($name) + $n0}]
+        set n1 [expr {$x($name) + $n1}]
+        rect metal3 $n0 [expr {$height - 0.5}] $n1 [expr {$vdd_y + 1.0}]
+        land $n0 $n1 $n0 $n1 $vdd_y [expr {$vdd_y + 1.0}]
+        set vdd($name) [list $n0 $n1]
+    }
+    pin vcas_p metal2 [lindex $cas(peak1) 0] $cas_y [lindex $cas(peak2) 1] [expr {$cas_y + 1.0}]
+    pin vdd metal2 [lindex $vdd(main) 0] $vdd_y [lindex $vdd(peak2) 1] [expr {$vdd_y + 1.0}]
+
+    # Label the gates, drains, buses, bias inputs and vrep nets of the cells
+    foreach name {main peak1 peak2} suffix {m p1 p2} {
+        set x0 $x($name)
+        set y0 $y($name)
+        lassign [dict get $info($name) bar] b0 b1 b2 b3
+        pin g_$suffix metal4 [expr {$x0 + $b0}] [expr {$y0 + $b1}] [expr {$x0 + $b2}] [expr {$y0 + $b3}]
+        lassign [dict get $info($name) drain] d0 d1 d2 d3
+        if {$name eq "peak1"} {
+            # Run peak-1's drain bus out to the left edge under its pin
+            set d0 [expr {-$x0}]
+        }
+        pin d_$suffix metal3 [expr {$x0 + $d0}] [expr {$y0 + $d1}] [expr {$x0 + $d2}] [expr {$y0 + $d3}]
+        lassign [dict get $info($name) feed] f0 f1
+        pin ibias_$suffix metal1 [expr {$x0 + $f0}] $y0 [expr {$x0 + $f1}] [expr {$y0 + 1.0}]
+        lassign [dict get $info($name) vrep] r0 r1
+        name_net vrep_$suffix metal1 [expr {$x0 + $r0}] $y0 [expr {$x0 + $r1}] [expr {$y0 + 1.0}]
+        if {$name ne "main"} {
+            name_net gbias_$suffix metal3 {*}$label($name)
+        }
+    }
+    foreach name {main peak1 peak2} {
+        lassign [dict get $info($name) vss] v0 v1 v2 v3
+        pin vss metal3 [expr {$x($name) + $v0}] [expr {$y($name) + $v1}] [expr {$x($name) + $v2}] [expr {$y($name) + $v3}]
+    }
+
+    # Label the DAC inputs on the bottom edge
+    foreach name {peak1 peak2} dac {dac1 dac2} index {1 2} {
+        lassign [dict get $info($dac) iref] i0 i1
+        pin idac$index metal1 [expr {$x($name) + $i0}] 0 [expr {$x($name) + $i1}] 1.0
+        foreach {bit bx} [dict get $info($dac) bits] {
+            pin trim${index}_$bit metal1 [expr {$x($name) + $bx}] 0 [expr {$x($name) + $bx + 0.5}] 1.0
         }
     }
 

@@ -1,30 +1,39 @@
 * kowhai-triad output core
 
 .subckt kowhai_core g_m g_p1 g_p2 d_m d_p1 d_p2 vcas_m vcas_p ibias_m ibias_p1 ibias_p2
-+ idac1 idac2 trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 vss
++ idac1 idac2 trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 vdd vss
 
 * cells, widths from design/procedure.tcl
-xmain d_m g_m vcas_m vss pa_cell wl=320 nfl=64 wu=640 nfu=64
+* The main's lower device is 100 fingers of 3.2 um, so that two fingers are its replica at 1/50.
+xmain d_m g_m vcas_m vss pa_cell wl=320 nfl=100 wu=640 nfu=64
 xpeak1 d_p1 g_p1 vcas_p vss pa_cell wl=660 nfl=132 wu=990 nfu=99
 xpeak2 d_p2 g_p2 vcas_p vss pa_cell wl=3250 nfl=650 wu=1630 nfu=163
 
-* main replica at the main's idle density, 40 uA for 2 mA with the cell's higher drain
-xrep_m ibias_m vss replica w=9.6 nf=2
-* peak replicas at each cell's crest density at onset (about 8.6 and 2.5 uA/um)
-xrep_p1 ibias_p1 vss replica w=4.6 nf=2
-xrep_p2 ibias_p2 vss replica w=16 nf=4
+* replicas
+* Each is a cascode copy of its cell, upper at the cell's width ratio, so that its lower device
+* sees the cell's drain voltage. The main is 1/50 of its cell, 40 uA for 2 mA.
+xrep_m vrep_m ibias_m vcas_m vdd vss replica w=6.4 nf=2 wu=12.8 nfu=2 wf=4 nff=1 lr=0.15
+* peaks near their cells' crest density at onset, in the cells' 5 um fingers
+xrep_p1 vrep_p1 ibias_p1 vcas_p vdd vss replica w=5 nf=1 wu=7.5 nfu=1 wf=100 nff=10 lr=0.15
+xrep_p2 vrep_p2 ibias_p2 vcas_p vdd vss replica w=15 nf=3 wu=7.5 nfu=1 wf=100 nff=10 lr=0.15
 
-* trim DACs, code-8 shifts of 0.43 V (peak-1) and 0.52 V (peak-2) put the gates near 0.33 and 0.16 V
-* The level shifts are drawn as nine units whose heads add resistance, so their lengths are
-* 10.3 um shorter than a single resistor's for the same shift.
-xdac1 ibias_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac rl=151.7
-xdac2 ibias_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac rl=186.7
+* trim DACs, 11 pedestal units plus the code into 560 ohm
+* peak-1: 53 uA units, a 0.54 V shift at code 8 puts the gate near 0.21 V
+xdac1 vrep_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac nr=4 wref=15.0
++ wunit=80 nfunit=16 wsw=6 ncap=1
+* peak-2: 54 uA units, a 0.52 V shift at code 8 puts the gate near 0.16 V
+xdac2 vrep_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac nr=4 wref=18.6
++ wunit=100 nfunit=20 wsw=8 ncap=1
 
-* main bias node decoupling, 2 pF
-xcdec_m ibias_m vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+* main replica loop
+* Hold 130 uA in the main's follower and put the loop's dominant pole on ibias_m (2.9 pF),
+* because with only the replica's own 40 uA the 1 pF on vrep_m rings.
+xpull_m vrep_m vss vss sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 m=1
+xcomp_m ibias_m vss sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
+xcdec_m vrep_m vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 * gate feeds, each below 2 ns with its gate
-xfeed_m ibias_m g_m vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
+xfeed_m vrep_m g_m vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p1 gbias_p1 g_p1 vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p2 gbias_p2 g_p2 vss sky130_fd_pr__res_high_po W=5.73 L=4.3 mult=1 m=1
 

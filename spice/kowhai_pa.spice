@@ -12,7 +12,7 @@ xbias vdd vss ibias_m ibias_p1 ibias_p2 idac1 idac2 idrv vcas_d vcas_m vcas_p bi
 
 * drawn core
 xcore g_m g_p1 g_p2 d_m d_p1 d_p2 vcas_m vcas_p ibias_m ibias_p1 ibias_p2 idac1 idac2
-+ trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 vss kowhai_core
++ trim1_3 trim1_2 trim1_1 trim1_0 trim2_3 trim2_2 trim2_1 trim2_0 vdd vss kowhai_core
 
 * output network
 xcombiner d_m d_p1 d_p2 vdd_m vdd_p1 vdd_p2 rf_out vss combiner

@@ -4,12 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {upper: g5v0d10v5 takes the 7.5 V drain peak, width sets the knee at vcas} 260 -160 0 0 0.25 0.25 {}
-T {lower: nfet_01v8 L 0.15 for gm, width from the design procedure} 260 -20 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -100 -200 0 0 {name=p1 lab=drain}
-C {devices/ipin.sym} -100 -160 0 0 {name=p2 lab=gate}
-C {devices/ipin.sym} -100 -120 0 0 {name=p3 lab=cas}
-C {devices/iopin.sym} -100 -80 0 0 {name=p4 lab=vss}
+T {upper: g5v0d10v5 takes the 7.5 V drain peak, width sets the knee at vcas} 340 -110 0 0 0.25 0.25 {}
+T {lower: nfet_01v8 L 0.15 for gm, width from the design procedure} 340 -10 0 0 0.25 0.25 {}
+N 220 -180 220 -130 {lab=drain}
+N 220 -180 320 -180 {lab=drain}
+N 60 -100 180 -100 {lab=cas}
+N 220 -70 220 -30 {lab=#net1}
+N 60 0 180 0 {lab=gate}
+N 220 30 220 80 {lab=vss}
+N 60 80 220 80 {lab=vss}
+C {devices/iopin.sym} 320 -180 0 0 {name=p1 lab=drain}
+C {devices/ipin.sym} 60 0 0 0 {name=p2 lab=gate}
+C {devices/ipin.sym} 60 -100 0 0 {name=p3 lab=cas}
+C {devices/iopin.sym} 60 80 0 1 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -100 0 0 {name=M2
 W=\{wu\}
 L=0.5
@@ -24,6 +31,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 220 -100 0 1 {name=l1 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
 W=\{wl\}
 L=0.15
@@ -38,11 +46,4 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l1 lab=drain}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 lab=cas}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=l4 lab=mid}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 lab=mid}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=gate}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l2 lab=vss}

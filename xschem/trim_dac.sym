@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@spiceprefix@name @pinlist @symname rl=@rl"
-template="name=x1 spiceprefix=X rl=113.4"
+format="@spiceprefix@name @pinlist @symname nr=@nr wref=@wref wunit=@wunit nfunit=@nfunit wsw=@wsw ncap=@ncap"
+template="name=x1 spiceprefix=X nr=9 wref=16.6 wunit=130 nfunit=26 wsw=10 ncap=2"
 }
 V {}
 S {}
@@ -37,4 +37,3 @@ T {b0} -55 35 0 0 0.15 0.15 {}
 T {vss} 5 65 0 0 0.15 0.15 {}
 T {@name} 65 -80 0 0 0.2 0.2 {}
 T {trim_dac} -25 55 0 0 0.2 0.2 {}
-T {rl=@rl} 65 60 0 0 0.2 0.2 {}

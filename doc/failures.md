@@ -127,3 +127,42 @@ the second and third harmonic on every gate raised Psat by only 0.2 dB. A rated 
 gave 16.8 dBm with 3.1 dB of compression on peak-1's gate, and the trim then ran peak-2 to code
 15 (onset2 at 4.86 dB). The splitter has to be designed again around the larger gates, within the
 driver's power, before these cells can replace the first cut. The first cut stays.
+
+## Main replica on another model bin
+
+The cascode replica of the main was first drawn as one 6.4 um finger for a cell of 5 um fingers,
+and the main idled at 1.45 mA instead of 2.0 mA. The kit's nfet_01v8 model is binned by finger
+width, so a replica matches its cell only in the cell's own finger width. With one 5 um finger
+the main idled at 2.57 mA, exactly 64 times the replica's 40 uA. The main's lower device is now
+100 fingers of 3.2 um and its replica two of them, and the main idles at 2.03 mA at tt and
+2.33 mA at ff_hot, where the diode-connected replica gave 2.98 mA.
+
+## Stiff bias moved the peaks earlier
+
+With the stiff DAC the peaking gate biases no longer sag during a sweep, so both peaks turned on
+earlier at every code, and at tt the trim ran peak-1 to code 15 with onset1 at 10.46 dB, close to
+its 10.5 dB limit. Peak-1's DAC unit was raised from 41 to 53 uA (wref 19.37 to 15.0 um), which
+puts its gate at 0.19 V at code 8 and 0.08 V at code 15. The trim now picks codes 5 to 10 for
+peak-1 and onset1 at code 8 lies within 0.3 dB of its target at tt. Peak-2 cannot move the same
+way, because its gate already meets the sink's headroom at code 8 at ff_hot.
+
+## Replica follower shorted to its cascode
+
+The first layout of the cascode replicas failed LVS with vrep_m joined to ibias_m. The follower's
+source strap runs from the vrep spine across to the follower, and with the main's lower rows at
+3.2 um the replica cascode's drain strap, which runs to the feed spine, came down to the same
+height. layout/core.tcl now moves the follower above the cascode's drain strap wherever the two
+would meet.
+
+## Gate wiring detuned the splitter
+
+The first drawn core with gate straps and spines sized by the kit's average current limits put
+532 fF on g_p2 and 122 fF on g_p1, against 272 and 59 fF in the earlier layout, and Psat at
+ss_hot fell from 17.6 dBm on the schematic to 15.9 dBm. The gate current is alternating, so the
+straps and spines are now sized by the kit's RMS limits (6.1 and 14.9 mA/um), which leaves 467 fF
+on g_p2. With only the earlier gate capacitance put back, Psat at ss_hot was 17.15 dBm, so the
+rest was recovered in the splitter. Lshunt tunes the common node, and a smaller coil tunes it for
+the gates' capacitance at full swing. On the extracted core at ss_hot, 1.5, 1.3, 1.2, 1.1, 1.0,
+0.9 and 0.8 nH gave 15.9, 17.2, 17.5, 17.7, 17.7, 17.5 and 16.7 dBm, and onset2 fell from 9.0
+to 5.9 dB as the coil shrank. Below 1.0 nH the gates are underdriven at P_rated. Lshunt is now
+1.1 nH, which gives 19.9 dBm at tt and 17.7 dBm at ss_hot.
