@@ -11,11 +11,11 @@ C {devices/opin.sym} 500 300 0 0 {name=p3 lab=g_p1}
 C {devices/opin.sym} 500 0 0 0 {name=p4 lab=g_p2}
 C {devices/iopin.sym} -400 160 0 1 {name=p5 lab=vss}
 N -400 0 -330 0 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 3 0 {name=Cseries model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
-T {steps the 30 ohm common node up to 180 ohm at the drain} -360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 3 0 {name=Cseries model=cap_mim_m3_1 W=21.8 L=21.8 MF=1 spiceprefix=X}
+T {with Lshunt, steps the common node up at the drain, centred between the MIM corners} -360 -60 0 0 0.2 0.2 {}
 N -270 0 -100 0 {}
 N -200 0 -200 30 {}
-C {coil.sym} -200 60 0 0 {name=Lshunt L=1.1n}
+C {coil.sym} -200 60 0 0 {name=Lshunt L=1.25n}
 C {devices/lab_pin.sym} -200 90 0 0 {name=l1 lab=vss}
 T {tunes the common node to the gates at full swing,} -360 110 0 0 0.2 0.2 {}
 T {with the drawn gate wiring, and holds it at 0 V} -360 130 0 0 0.2 0.2 {}
