@@ -26,10 +26,9 @@ First review of the plan
      - A 6 mA main idle keeps the main in class A at 12 dB back-off, so DE there is 12 to 18%
        at ss_hot.
      - Main idle 2 mA at tt and at most 2.6 mA at any corner, peaks below 0.1 mA.
-     - pa de_12db at every corner (met, 20.6% at ss_hot). Own rows main_idle, peak1_idle and
-       peak2_idle from the quiescent bench at every corner: the peaks are met, the main is
-       2.07 mA at tt but 2.98 mA at ff_hot and stays open. The sweep of de_12db against main
-       idle is the recorded run `make idle-sweep`.
+     - pa de_12db at every corner (met, 22.0% at ss_hot). Own rows main_idle, peak1_idle and
+       peak2_idle from the quiescent bench at every corner, all met (the main idles at 1.83 to
+       2.31 mA). The sweep of de_12db against main idle is the recorded run `make idle-sweep`.
    * - DR2
      - serious
      - A constant-gm reference makes the class-C depth drift 14 to 48% with temperature, which
@@ -46,7 +45,7 @@ First review of the plan
      - The procedure solves the lossy network at both capacitor corners, peak-2 carries 1.3
        times its share, P_rated is frozen at ss_hot with 1 dB of overdrive.
      - The procedure prints Psat and each cell's load at both capacitor corners. pa at ss_cold
-       and ss_hot (Psat 18.7 and 17.0 dBm). Psat against onset2 with trim2 moved two codes
+       and ss_hot (Psat 19.6 and 18.0 dBm). Psat against onset2 with trim2 moved two codes
        either side is the recorded run `make onset2-sweep`.
    * - DR4
      - serious
@@ -56,8 +55,8 @@ First review of the plan
        separate decoupled vcas_m, vcas_p and vcas_d, the 1.98 V rule up to P_rated + 3 dB.
      - The bias bench at every corner with own rows sink_headroom_code8 and
        sink_headroom_code15, and the pa bench's largest terminal-pair voltage (own row
-       nfet_stress). All three are open: 0.094 V at code 8 at ff_hot, the top codes unusable,
-       and 2.40 V of stress at ff_hot.
+       nfet_stress). All three are open: 0.103 V at code 8 at ff_hot, the top codes unusable,
+       and 2.44 V of stress at ff_hot.
    * - DR5
      - serious
      - A binary DAC is linear in volts while the onset moves as 20 log of the depth, so the
@@ -74,7 +73,7 @@ First review of the plan
        12 dB back-off at 2.2 GHz falls to 13.5%.
      - vcas_m near 2.5 V, at most 0.35 pF on node 1, the combiner centred near 2.3 GHz.
      - The drain bench prints each cell's drain capacitance on the extracted core (own row
-       main_drain_cap, 342 fF at tt and 355 fF at ss_hot, open there). The procedure absorbs
+       main_drain_cap, 341 fF at tt and 353 fF at ss_hot, open there). The procedure absorbs
        the extracted drain capacitance into L1 to L3 and prints the passive efficiency from 2.2
        to 2.6 GHz with ideal currents (53% at 12 dB back-off at 2.2 GHz). The model's band row
        is not built.
@@ -144,39 +143,42 @@ Review of the first cut, and of the plan's revision
      - At P_rated the gates are 3.4 to 3.7 dB (peak-1 4.6 to 5.0 dB) below their small-signal
        lines, the trim runs code2 to 15, and the trim costs 0.9 to 1.2 dB of Psat.
      - Driver and splitter keep each gate within 1 dB of its line at P_rated at every corner.
-     - Own row gate_compression from pa at every corner (4.2 to 5.3 dB, open), with
-       psat_code8_dbm printed beside psat_dbm. A linear input path was built and landed each
-       gate within 2.1 dB at tt, but Psat fell to 14.9 dBm and it is not landed (see
-       doc/failures.md).
+     - Own row gate_compression from pa at every corner (2.3 to 3.5 dB, open), with
+       psat_code8_dbm printed beside psat_dbm. Two linear input paths were built and neither
+       is landed (doc/failures.md): one with resized cells lowered Psat to 14.9 dBm, and one
+       for the present cells held the gates within 1.7 dB only 4 dB below the rated drive,
+       where ss_hot is not saturated.
    * - FC2
      - serious
      - Each gbias node is fed through 150 to 180 kohm into about 8 pF, so the peaks' bias sags
        during a sweep and four times longer steps move Psat by 0.28 dB.
      - Gate-bias nodes settle within 5 mV in 20 ns after a drive step.
-     - Own row bias_settle from the settle bench at every corner (63 to 81 ns, open). The run
-       with four times longer steps is `make convergence`, which still moves Psat by 0.30 dB
-       and peak DE by 0.79 points. A stiff DAC settled in 18 ns with the resized cells and is
-       not landed.
+     - Own row bias_settle from the settle bench at every corner, met with 9 to 16 ns by cascode
+       replicas with followers and DACs of about 50 uA units into 560 ohm. The run with four
+       times longer steps is `make convergence` (README.md).
    * - FC3
      - serious
      - Code 8 puts onset1 1.7 to 2.5 dB and onset2 4.7 to 5.2 dB early, and the trim picks codes
        12 to 15 everywhere.
      - Code 8 lands each onset within 1 dB at tt.
-     - Own rows onset1_centred and onset2_centred at tt (2.5 and 5.8 dB, open), code1_range and
-       code2_range at every corner and under mismatch (codes 14 and 15, open).
+     - Own rows onset1_centred and onset2_centred at tt (-0.2 dB, met, and 4.5 dB, open),
+       code1_range and code2_range at every corner and under mismatch. Peak-1's codes are 6 to 9
+       (met), and peak-2 stays at code 15 (open).
    * - FC4
      - serious
      - nfet_01v8 stress up to 2.33 V, main idle 2.86 mA at ff_hot, peak-2 bias below the sink's
        headroom at code 15.
      - Swing ceilings (RV2), replica matched to the cell's drain, peak-2 sized for the floor
        (RV1).
-     - Own rows nfet_stress, main_idle and sink_headroom at every corner, all open.
+     - Own rows nfet_stress, main_idle and sink_headroom at every corner. main_idle is met,
+       nfet_stress and sink_headroom are open.
    * - FC5
      - minor
      - All eight schematics are grids of net labels with no wire.
      - Schematics drawn as circuits, wires on the signal path, labels for rails, bias and ports.
-     - driver and combiner, which changed, are drawn as circuits. The other six are not drawn
-       yet and stand in signoff/pending.
+     - Every schematic is drawn as a circuit. bias_gen, coil, pa_cell and splitter were redrawn
+       with their netlists unchanged, which Netgen showed by matching each against the label
+       grid's netlist.
    * - FC6
      - minor
      - bias_gen has feedback loops and only its start-up is shown.
@@ -189,20 +191,22 @@ Review of the first cut, and of the plan's revision
      - With linear gates the DAC floor caps peak-2's swing near 0.5 V, and a 3250 um peak-2
        runs short at ss_hot.
      - Peak-2 sized for 0.15 to 0.2 V of crest overdrive at ss_hot at a swing near 0.6 V.
-     - psat at ss_hot after trim (17.0 dBm), the sink_headroom rows and the code rows. A 13 mm
+     - psat at ss_hot after trim (18.0 dBm), the sink_headroom rows and the code rows. A 13 mm
        peak-2 was built with the linear input path and is not landed.
    * - RV2
      - serious
      - Linear gates pass 3 dB of overdrive on to the gates, which puts 2.4 to 2.5 V across the
        main's and peak-1's nfet_01v8 at ff_hot.
      - Swing ceilings from the stress rule at ff_hot and P_rated + 3 dB.
-     - nfet_stress at every corner up to P_rated + 3 dB (2.40 V at ff_hot, open).
+     - nfet_stress at every corner up to P_rated + 3 dB (2.44 V at ff_hot, open).
    * - RV3
      - serious
      - Holding each gate's phase by damping alone needs more power than the driver has.
      - Shrink the gates' change of capacitance first, then damp, with the driver sized at
        ss_cold.
-     - Own row gate_phase from pa at every corner (10.6 to 25.9 deg, open), and ampm (stretch).
+     - Own row gate_phase from pa at every corner (17 to 34 deg, open), and ampm (stretch). A
+       compensating pfet capacitor on g_p2 was tried and fell by at most 10% of its own
+       capacitance over the swing, so it was left out (doc/failures.md).
    * - RV4
      - minor
      - The block currents already sum to 30.2 mA, and stiff bias nodes add more.
@@ -217,5 +221,5 @@ Review of the first cut, and of the plan's revision
      - minor
      - The revision left the main idle at ff (2.65 to 2.86 mA) unaddressed.
      - Bring the main replica's drain to the voltage that the cell's lower device sees.
-     - main_idle at every corner (2.98 mA at ff_hot, open). A replica that copies the cell's
-       cascode gave 2.36 mA at ff_hot with the resized cells and is not landed.
+     - main_idle at every corner, met with 2.31 mA at ff_hot. Each replica is now a cascode copy
+       of its cell in the cell's finger width.

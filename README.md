@@ -38,49 +38,49 @@ their reasons, in signoff/pending. The column From names the netlists of each fi
 | kat_z14 | procedure.z14_ohm | ≥ 45.738, ≤ 46.662 | ohm | 46.19 |  |  |  |  | procedure | met |
 | kat_z23 | procedure.z23_ohm | ≥ 28.116, ≤ 28.684 | ohm | 28.38 |  |  |  |  | procedure | met |
 | kat_z34 | procedure.z34_ohm | ≥ 22.869, ≤ 23.331 | ohm | 23.06 |  |  |  |  | procedure | met |
-| function_typical | tran.pout_dbm | ≥ 17 | dBm | 20.14 |  |  |  |  | extracted core, other blocks schematic | met |
-| function | tran.pout_dbm | ≥ 17 | dBm | 20.14 | 19.71 | 18.03 | 21.63 | 19.81 | extracted core, other blocks schematic | met |
-| psat | pa.psat_dbm | ≥ 17 | dBm | 19.38 | 18.72 | 17.01 | 21.06 | 19.19 | extracted core, other blocks schematic | met |
-| de_peak | pa.de_peak_pct | ≥ 30 | % | 44.64 | 43.85 | 36.56 | 49.54 | 40.31 | extracted core, other blocks schematic | met |
-| de_12db | pa.de_12db_pct | ≥ 18 | % | 27.01 | 24.83 | 20.63 | 30.86 | 24.99 | extracted core, other blocks schematic | met |
-| onset1 | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.53 | 10.07 | 9.736 | 9.49 | 9.467 | extracted core, other blocks schematic | met |
-| onset2 | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 8.002 | 7.992 | 8.352 | 7.668 | 8.372 | extracted core, other blocks schematic | missed, pending |
-| onset1_untrimmed | pa.onset1_error_untrimmed_db | reported | dB | 2.532 | 2.841 | 2.494 | 2.99 | 2.364 | extracted core, other blocks schematic | reported |
-| onset2_untrimmed | pa.onset2_error_untrimmed_db | reported | dB | 5.793 | 6.644 | 5.895 | 5.637 | 5.446 | extracted core, other blocks schematic | reported |
-| gain | ac.gain_db | ≥ 12 | dB | 23.18 | 23.11 | 18.96 | 28.28 | 24.66 | extracted core, other blocks schematic | met |
-| stability | ac.k_min | ≥ 1 |  | 173.5 | 243.1 | 376 | 68.17 | 104.4 | extracted core, other blocks schematic | met |
-| iq | quiescent.iq_ma | ≤ 45 | mA | 17.81 |  |  |  |  | extracted core, other blocks schematic | met |
+| function_typical | tran.pout_dbm | ≥ 17 | dBm | 20.52 |  |  |  |  | extracted core, other blocks schematic | met |
+| function | tran.pout_dbm | ≥ 17 | dBm | 20.52 | 19.85 | 18.04 | 22.02 | 20.57 | extracted core, other blocks schematic | met |
+| psat | pa.psat_dbm | ≥ 17 | dBm | 20.33 | 19.6 | 18 | 21.76 | 20.42 | extracted core, other blocks schematic | met |
+| de_peak | pa.de_peak_pct | ≥ 30 | % | 45.02 | 42.8 | 35.78 | 51.41 | 42.94 | extracted core, other blocks schematic | met |
+| de_12db | pa.de_12db_pct | ≥ 18 | % | 29.11 | 26.41 | 21.97 | 33.65 | 29.54 | extracted core, other blocks schematic | met |
+| onset1 | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.412 | 9.635 | 9.529 | 9.616 | 9.37 | extracted core, other blocks schematic | met |
+| onset2 | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 6.597 | 6.149 | 6.526 | 6.881 | 7.478 | extracted core, other blocks schematic | missed, pending |
+| onset1_untrimmed | pa.onset1_error_untrimmed_db | reported | dB | -0.1521 | -0.2921 | -0.5429 | 0.348 | 0.1644 | extracted core, other blocks schematic | reported |
+| onset2_untrimmed | pa.onset2_error_untrimmed_db | reported | dB | 4.473 | 4.812 | 4.164 | 4.996 | 4.672 | extracted core, other blocks schematic | reported |
+| gain | ac.gain_db | ≥ 12 | dB | 21.32 | 21.87 | 18.34 | 24.71 | 21.37 | extracted core, other blocks schematic | met |
+| stability | ac.k_min | ≥ 1 |  | 259.3 | 340.7 | 488.3 | 124 | 178.9 | extracted core, other blocks schematic | met |
+| iq | quiescent.iq_ma | ≤ 45 | mA | 19.69 |  |  |  |  | extracted core, other blocks schematic | met |
 | startup | startup.bias_ratio | ≥ 0.95, ≤ 1.05 |  | 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
 | de_12db_band | model.de_12db_band_pct | ≥ 14 | % |  |  |  |  |  |  | not built, pending |
 | model_agreement | model.de_12db_error_pts | ≤ 3 | pts |  |  |  |  |  |  | not built, pending |
-| onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.4 to 9.685 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
-| onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 7.486 to 8.295 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
-| de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 26.81 to 27.22 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
-| iq_mismatch | quiescent.iq_ma | ≤ 45 | mA | 14.92 to 19.3 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
-| de_12db_stretch | pa.de_12db_pct | ≥ 25 | % | 27.01 | 24.83 | 20.63 | 30.86 | 24.99 | extracted core, other blocks schematic | stretch, missed, pending |
-| ampm | pa.ampm_deg | ≤ 10 | deg | 7.977 | 7.737 | 12.37 | 17.18 | 14.53 | extracted core, other blocks schematic | stretch, missed, pending |
-| main_idle | quiescent.main_idle_ma | ≥ 1.0, ≤ 2.6 | mA | 2.066 | 1.615 | 1.607 | 2.769 | 2.975 | extracted core, other blocks schematic | missed, pending |
-| peak1_idle | quiescent.peak1_idle_ma | ≤ 0.1 | mA | 0.001193 | 0.0001497 | 0.003272 | 0.0003199 | 0.006295 | extracted core, other blocks schematic | met |
-| peak2_idle | quiescent.peak2_idle_ma | ≤ 0.1 | mA | 0.0001173 | 7.17e-06 | 0.0005814 | 8.614e-06 | 0.001025 | extracted core, other blocks schematic | met |
-| nfet_stress | pa.nfet_stress_v | ≤ 1.98 | V | 2.227 | 1.972 | 2.089 | 2.368 | 2.403 | extracted core, other blocks schematic | missed, pending |
-| thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 7.139 | 6.622 | 6.274 | 8.057 | 7.706 | extracted core, other blocks schematic | met |
-| sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1662 | 0.2651 | 0.1581 | 0.1747 | 0.0939 | extracted core, other blocks schematic | missed, pending |
-| sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.05646 | 0.09674 | 0.06015 | 0.05181 | 0.04546 | extracted core, other blocks schematic | missed, pending |
-| gate_compression | pa.gate_compression_db | ≤ 1.0 | dB | 4.529 | 5.124 | 5.317 | 4.391 | 4.208 | extracted core, other blocks schematic | missed, pending |
-| gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 19.4 | 25.93 | 25.06 | 11.42 | 10.57 | extracted core, other blocks schematic | missed, pending |
-| onset1_centred | pa.onset1_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 2.532 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
-| onset2_centred | pa.onset2_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 5.793 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
-| code1_range | pa.code1 | ≥ 2, ≤ 13 |  | 15 | 15 | 15 | 15 | 14 | extracted core, other blocks schematic | missed, pending |
+| onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.418 to 9.708 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 5.986 to 6.775 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 28.72 to 29.2 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| iq_mismatch | quiescent.iq_ma | ≤ 45 | mA | 16.91 to 20.74 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| de_12db_stretch | pa.de_12db_pct | ≥ 25 | % | 29.11 | 26.41 | 21.97 | 33.65 | 29.54 | extracted core, other blocks schematic | stretch, missed, pending |
+| ampm | pa.ampm_deg | ≤ 10 | deg | 6.705 | 8.53 | 11.4 | 17.49 | 12.74 | extracted core, other blocks schematic | stretch, missed, pending |
+| main_idle | quiescent.main_idle_ma | ≥ 1.0, ≤ 2.6 | mA | 2.03 | 1.834 | 1.83 | 2.259 | 2.311 | extracted core, other blocks schematic | met |
+| peak1_idle | quiescent.peak1_idle_ma | ≤ 0.1 | mA | 0.0005601 | 4.185e-05 | 0.001619 | 6.818e-05 | 0.003053 | extracted core, other blocks schematic | met |
+| peak2_idle | quiescent.peak2_idle_ma | ≤ 0.1 | mA | 0.0001039 | 3.36e-06 | 0.0004294 | 8.49e-06 | 0.001215 | extracted core, other blocks schematic | met |
+| nfet_stress | pa.nfet_stress_v | ≤ 1.98 | V | 2.208 | 1.989 | 2.034 | 2.413 | 2.439 | extracted core, other blocks schematic | missed, pending |
+| thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 7.03 | 6.59 | 6.21 | 7.775 | 7.394 | extracted core, other blocks schematic | met |
+| sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1609 | 0.2398 | 0.1424 | 0.1742 | 0.1028 | extracted core, other blocks schematic | missed, pending |
+| sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.06647 | 0.1014 | 0.06423 | 0.06914 | 0.05502 | extracted core, other blocks schematic | missed, pending |
+| gate_compression | pa.gate_compression_db | ≤ 1.0 | dB | 2.415 | 3.247 | 3.486 | 2.446 | 2.329 | extracted core, other blocks schematic | missed, pending |
+| gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 27.41 | 34.4 | 34.24 | 17.83 | 17.01 | extracted core, other blocks schematic | missed, pending |
+| onset1_centred | pa.onset1_error_untrimmed_db | ≥ -1, ≤ 1 | dB | -0.1521 |  |  |  |  | extracted core, other blocks schematic | met |
+| onset2_centred | pa.onset2_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 4.473 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| code1_range | pa.code1 | ≥ 2, ≤ 13 |  | 8 | 7 | 7 | 9 | 9 | extracted core, other blocks schematic | met |
 | code2_range | pa.code2 | ≥ 2, ≤ 13 |  | 15 | 15 | 15 | 15 | 15 | extracted core, other blocks schematic | missed, pending |
-| code1_range_mismatch | pa.code1 | ≥ 2, ≤ 13 |  | 14 to 15 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| code1_range_mismatch | pa.code1 | ≥ 2, ≤ 13 |  | 6 to 8 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
 | code2_range_mismatch | pa.code2 | ≥ 2, ≤ 13 |  | 15 to 15 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
 | ptat_margin | loop.ptat_pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | 180 | extracted core, other blocks schematic | met |
 | ctat_margin | loop.ctat_pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | 180 | extracted core, other blocks schematic | met |
-| stability_peaks_on | ac_on.k_min_on | ≥ 1 |  | 212 | 302.8 | 383.9 | 143.3 | 174.6 | extracted core, other blocks schematic | met |
-| iq_budget | quiescent.iq_ma | ≤ 35 | mA | 17.81 |  |  |  |  | extracted core, other blocks schematic | met |
-| spurs | spectrum.spur_dbc | ≤ -50 | dBc | -54.59 | -55.02 | -55.71 | -53.71 | -53.18 | extracted core, other blocks schematic | met |
-| bias_settle | settle.bias_settle_ns | ≤ 20 | ns | 80.83 | 79.17 | 62.92 | 75 | 80 | extracted core, other blocks schematic | missed, pending |
-| main_drain_cap | drain.cd_main_ff | ≤ 350 | fF | 341.5 | 343.4 | 355.3 | 331.9 | 338.8 | extracted core, other blocks schematic | missed, pending |
+| stability_peaks_on | ac_on.k_min_on | ≥ 1 |  | 340.8 | 412.9 | 501.6 | 159.7 | 192.2 | extracted core, other blocks schematic | met |
+| iq_budget | quiescent.iq_ma | ≤ 35 | mA | 19.69 |  |  |  |  | extracted core, other blocks schematic | met |
+| spurs | spectrum.spur_dbc | ≤ -50 | dBc | -57.54 | -57.41 | -58.86 | -58.16 | -58.14 | extracted core, other blocks schematic | met |
+| bias_settle | settle.bias_settle_ns | ≤ 20 | ns | 13.33 | 16.25 | 15 | 10 | 9.583 | extracted core, other blocks schematic | met |
+| main_drain_cap | drain.cd_main_ff | ≤ 350 | fF | 341 | 341.9 | 353.3 | 329.3 | 338.5 | extracted core, other blocks schematic | missed, pending |
 <!-- end of results -->
 
 The loop rows print 180 deg when a loop's gain stays below 0 dB at every frequency, so that it
@@ -89,13 +89,17 @@ peaks at -4.3 dB and the Vbe-current loop at -19.4 dB at tt).
 
 The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It was chosen so that
 ss_hot at code 8 runs about 1 dB into saturation, and it is frozen in benches/rated.inc. On the
-extracted core ss_hot at code 8 gives 17.76 dBm at -2 dBm, 18.14 dBm at 0 dBm and 18.34 dBm at
-+3 dBm of drive, 1.5 dB below its small-signal line at P_rated.
+extracted core ss_hot at code 8 gives 17.37 dBm at -2 dBm, 18.04 dBm at 0 dBm and 18.37 dBm at
++3 dBm of drive (tran bench), so 3 dB more drive adds only 0.33 dB at P_rated, and the rule still
+gives 0 dBm.
 
-The peaking biases are still the first cut's. The trim runs both codes to 14 and 15 at every
-corner, which costs about 1.1 dB of Psat against code 8 (psat_code8_dbm is printed beside
-psat_dbm), and onset2 stays 7.7 to 8.4 dB below P_rated. doc/failures.md records the linear input
-path and resized cells that were built to fix this and why they are not in the product yet.
+Each peaking gate bias is now stiff. A cascode replica copies its cell's drain voltage, a
+follower from vdd carries the DAC's current, and each DAC sinks 11 + code units of about 50 uA
+through a level shift of 560 ohm, so the gate biases settle within 16 ns of a drive step. The trim
+picks codes 7 to 9 for peak-1, and code 8 lands onset1 within 0.2 dB of its target at tt. Peak-2
+still runs to code 15 at every corner, and onset2 stays 6.1 to 7.5 dB below P_rated, because the
+gates are 2.3 to 3.5 dB into compression at P_rated. doc/failures.md records the linear input path
+and resized cells that were built to fix this and why they are not in the product yet.
 
 ## Ports
 
@@ -138,18 +142,20 @@ sizes and the lossy network with `make procedure`, and the known answer with
 layout/core.tcl draws kowhai_core with the kit's device generators, and `make layout` writes
 build/layout/kowhai_core.gds. Every size and count is in the table at the top of the script.
 Each cell is a stack of lower rows under its upper row, with met3 stripes that carry the drain
-and source currents. The stripes are sized for each cell's peak current at the kit's limits for
-85 C, and the rule is written in the script. Each replica sits beside its cell's first lower
-row in the same orientation. The DAC unit sources are interleaved in one row with two dummies at
-each end, and the level-shift units stand in one array with a dummy at each end. Every port is
-labelled on metal in the top cell.
+and source currents. The stripes are sized for each cell's peak current at the kit's average
+limits for 85 C, the gate straps and spines for the gate's charging current at the kit's RMS
+limits, and the rules are written in the script. Each replica's lower device and cascode sit
+beside its cell's first lower and upper rows in the same orientation and finger width, with the
+follower and pull-down in a column beside them. Each DAC's unit sources and its reference are
+interleaved in rows with a dummy at each end, and the level-shift units stand in one array with a
+dummy at each end. Every port is labelled on metal in the top cell.
 
 ![kowhai_core](doc/core_layout.png)
 
 The picture is written by layout/png.py (`make doc/core_layout.png`), which is Python because
 KLayout, which draws it, has no Tcl binding. signoff/core.toml checks the core alone: zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its area
-(90415 um2 against 120000 um2).
+(81967 um2 against 120000 um2).
 
 signoff's extraction keeps every finger as a device of its own, which makes a pa sweep take
 about 30 minutes. `make layout` therefore also runs `signoff extract` and layout/merge.tcl,
@@ -164,22 +170,21 @@ the schematic before every run.
 |---|---|---|
 | procedure | Known answer of the design procedure | 1.2 s |
 | tran | kowhai_pa at P_rated, code 8, 12.5 ns | 38 s |
-| pa | A sweep at code 8, the trim from the three rail currents, a confirming sweep and, when an onset is outside its window, one corrective sweep (25 drive steps each) | 125 s (25 to 33 s a sweep) |
-| ac | S-parameters at the quiescent point, K from 0.1 to 10 GHz | 37 s |
-| ac_on | The same with both peaking gates held at 0.7 V through 10 uH | 37 s |
-| spectrum | 96 cycles at P_rated after 20 ns, largest non-harmonic line up to 12.5 GHz | 62 s |
-| quiescent | Idle currents from a 200 ns transient | 40 s |
-| startup | Main idle after a 1 us supply ramp from 0 V against a copy with the reference forced on | 45 s |
-| bias | Peaking gate biases at codes 0, 8 and 15 | 39 s |
-| settle | Peaking gate biases after a step of drive from none to P_rated | 77 s |
-| loop | bias_gen's PTAT and Vbe-current loops, each broken at a mirror gate | 39 s |
-| drain | Each cell's drain capacitance at rest | 40 s |
+| pa | A sweep at code 8, the trim from the three rail currents, a confirming sweep and, when an onset is outside its window, one corrective sweep (25 drive steps each) | 77 s (about 25 s a sweep) |
+| ac | S-parameters at the quiescent point, K from 0.1 to 10 GHz | 29 s |
+| ac_on | The same with both peaking gates held at 0.7 V through 10 uH | 30 s |
+| spectrum | 96 cycles at P_rated after 20 ns, largest non-harmonic line up to 12.5 GHz | 47 s |
+| quiescent | Idle currents from a 200 ns transient | 32 s |
+| startup | Main idle after a 1 us supply ramp from 0 V against a copy with the reference forced on | 32 s |
+| bias | Peaking gate biases at codes 0, 8 and 15 | 27 s |
+| settle | Peaking gate biases after a step of drive from none to P_rated | 64 s |
+| loop | bias_gen's PTAT and Vbe-current loops, each broken at a mirror gate | 27 s |
+| drain | Each cell's drain capacitance at rest | 24 s |
 | density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
 
-The times are wall-clock times of `signoff sim` at tt on one thread. Each run that simulates the
-core first spends about 34 s matching its merged extraction against the schematic, so ac, for
-example, takes 2.8 s with `--schematic`. The whole of `.ci/run` on a fresh clone took 414 s on 8
-cores, of which `make signoff` took 372 s.
+The times are wall-clock times of `signoff sim` at tt on one thread, taken while other runs
+shared the machine. Each run that simulates the core first spends 20 to 30 s matching its merged
+extraction against the schematic, so ac, for example, takes under 3 s with `--schematic`. CI_TIME_LINE
 
 ## Recorded runs
 
@@ -189,64 +194,101 @@ design as it is now, with the core extracted.
 
 ### Onset against code
 
-`make code-sweep` holds both DACs at one code, with no trim, at ss_cold and ff_hot. The table
-gives each onset back-off at five codes, the span either side of code 8, and the largest step
-below and above code 4.
+`make code-sweep` holds both DACs at one code, with no trim, at ss_cold and ff_hot, and writes
+the onsets at every code. The table gives each onset back-off at five codes, the span either side
+of code 8, and the largest step below and above code 4.
 
 | Corner | Onset | Code 0 | Code 4 | Code 8 | Code 12 | Code 15 | Earlier than code 8 | Later than code 8 | Step, codes 0 to 4 | Step, codes 4 to 15 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | onset1 (dB) | 17.01 | 13.98 | 12.34 | 10.87 | 10.07 | 4.67 | 2.27 | 0.85 | 0.50 |
-| ss_cold | onset2 (dB) | 14.69 | 11.92 | 10.14 | 8.73 | 7.99 | 4.54 | 2.15 | 0.95 | 0.53 |
-| ff_hot | onset1 (dB) | 16.53 | 13.78 | 11.86 | 10.18 | 9.28 | 4.67 | 2.59 | 0.90 | 0.55 |
-| ff_hot | onset2 (dB) | 13.15 | 10.39 | 8.95 | 8.49 | 8.38 | 4.20 | 0.57 | 0.87 | 0.51 |
+| ss_cold | onset1 (dB) | 13.12 | 10.81 | 9.21 | 8.03 | 7.08 | 3.91 | 2.13 | 0.65 | 0.46 |
+| ss_cold | onset2 (dB) | 11.97 | 9.95 | 8.31 | 6.93 | 6.23 | 3.66 | 2.08 | 0.59 | 0.46 |
+| ff_hot | onset1 (dB) | 13.39 | 11.37 | 9.66 | 8.36 | 7.76 | 3.72 | 1.90 | 0.56 | 0.46 |
+| ff_hot | onset2 (dB) | 11.54 | 9.49 | 8.17 | 7.69 | 7.51 | 3.37 | 0.66 | 0.61 | 0.40 |
 
-Every step meets its budget (1 dB below code 4, 0.6 dB above), and every span meets its own but
-the later span of peak-2 at ff_hot, which stops at 0.57 dB because peak-2's gate bias falls into
-the DAC sink's headroom.
+Every step meets its budget (1 dB below code 4, 0.6 dB above) and every earlier span meets its
+2.5 dB. At ss_cold both later spans meet their 2 dB, but at ff_hot peak-1's reaches only 1.90 dB
+and peak-2's 0.66 dB, because both gate biases fall into the DAC sink's headroom at the top codes
+there. Peak-1's trimmed codes (7 to 9) still leave it range either way.
 
 ### Drain efficiency against the main's bias
 
 `make idle-sweep` adds current to the main replica at ss_hot with both codes at 8. Without it
-the main idles at 1.61 mA there (quiescent bench). The bench reports the main's rail current at
-the lowest drive step, P_rated - 20 dB, which follows its idle.
+the main idles at 1.83 mA there (quiescent bench), and each 20 uA adds about 1 mA. The bench
+reports the main's rail current at the lowest drive step, P_rated - 20 dB, which follows its
+idle.
 
 | Added replica current (uA) | Main current at P_rated - 20 dB (mA) | DE at 12 dB back-off (%) | Psat (dBm) |
 |---|---|---|---|
-| -20 | 1.78 | 22.2 | 18.05 |
-| 0 | 3.18 | 22.0 | 18.14 |
-| 20 | 4.28 | 21.5 | 18.19 |
-| 40 | 5.21 | 21.0 | 18.22 |
-| 60 | 6.01 | 20.5 | 18.24 |
-| 80 | 6.75 | 19.9 | 18.26 |
-| 100 | 7.42 | 19.3 | 18.28 |
+| -20 | 1.49 | 22.4 | 18.04 |
+| 0 | 2.94 | 22.3 | 18.16 |
+| 20 | 4.19 | 21.8 | 18.22 |
+| 40 | 5.31 | 20.8 | 18.26 |
+| 60 | 6.34 | 19.8 | 18.29 |
+| 80 | 7.31 | 18.6 | 18.32 |
+| 100 | 8.25 | 17.4 | 18.34 |
+
+DE at 12 dB back-off falls by about 1 point for each mA of main current above 3 mA, and the
+specification's 18% is lost near 7.5 mA at the weakest corner.
 
 ### Psat against onset2
 
 `make onset2-sweep` runs the trim at tt and ss_hot and then holds trim2 two codes either side of
-the code it picked. The trim picks code 15 for both peaks at both corners, so only the side below
-it can be run.
+the code it picked. The trim picks code 15 for peak-2 at both corners, so only the side below it
+can be run.
 
 | Corner | Codes | onset2 (dB) | Psat (dBm) | DE at 12 dB back-off (%) |
 |---|---|---|---|---|
-| tt | 15, 13 | 8.18 | 19.46 | 27.2 |
-| tt | 15, 15 | 8.00 | 19.38 | 27.0 |
-| ss_hot | 15, 13 | 8.48 | 17.09 | 20.8 |
-| ss_hot | 15, 15 | 8.35 | 17.01 | 20.6 |
+| tt | 8, 13 | 6.79 | 20.38 | 29.2 |
+| tt | 8, 15 | 6.60 | 20.33 | 29.1 |
+| ss_hot | 7, 13 | 6.67 | 18.04 | 22.1 |
+| ss_hot | 7, 15 | 6.53 | 18.00 | 22.0 |
 
 ### Sweep convergence
 
 `make convergence` runs pa at tt twice, with the CI's steps of 8 cycles and with steps of 32.
-Three figures lie outside their bounds, because the peaking gate biases still take 63 to 81 ns
-to settle (own row bias_settle), so longer steps let them sag further.
+Four figures lie outside their bounds, though by less than before. The gate biases now settle
+within 16 ns, against 63 to 81 ns before, and the Psat difference fell from 0.30 to 0.11 dB. The
+3.3 ns steps are still shorter than that settling, and with the longer steps the trim picked
+code 7 for peak-1 against code 8, which moves onset1 by 0.26 dB.
 
 | Figure | CI sweep | Steps of 32 cycles | Difference | Bound |
 |---|---|---|---|---|
-| Psat (dBm) | 19.38 | 19.68 | +0.30 | 0.1 |
-| Peak DE (%) | 44.64 | 45.43 | +0.79 | 0.5 |
-| DE at 12 dB back-off (%) | 27.01 | 27.01 | -0.01 | 0.5 |
-| onset1 (dB) | 9.53 | 9.56 | +0.03 | 0.2 |
-| onset2 (dB) | 8.00 | 8.08 | +0.08 | 0.2 |
-| Trimmed codes | 15, 15 | 14, 15 | | |
+| Psat (dBm) | 20.33 | 20.44 | +0.11 | 0.1 |
+| Peak DE (%) | 45.02 | 45.58 | +0.56 | 0.5 |
+| DE at 12 dB back-off (%) | 29.11 | 28.91 | -0.20 | 0.5 |
+| onset1 (dB) | 9.41 | 9.67 | +0.26 | 0.2 |
+| onset2 (dB) | 6.60 | 6.67 | +0.07 | 0.2 |
+| Trimmed codes | 8, 15 | 7, 15 | | |
+
+### Crossed corners
+
+`make crossed` runs the short benches once at twelve corners that cross the locked ones: slow
+devices at 3.6 V and fast devices at 3.0 V, each passive corner against the other transistor
+corner, and the skewed sf and fs corners, each with nominal passives (benches/crossed.tcl writes
+the configuration into build/crossed/). In the table, high and low name the resistor and
+capacitor corner. The table gives the figures that have rows.
+
+| Corner | bias_ratio | Iq (mA) | Main idle (mA) | Peak-2 bias, code 8 (V) | Peak-2 bias, code 15 (V) | PTAT loop peak (dB) | Gain (dB) | K | Bias settling (ns) | Function (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, high | 1.00 | 15.4 | 1.86 | 0.238 | 0.099 | -4.5 | 22.3 | 320 | 17.5 | 21.25 |
+| ss, 3.6 V, -40 C, low | 1.00 | 20.0 | 2.46 | 0.248 | 0.107 | -4.2 | 23.8 | 206 | 11.3 | 21.43 |
+| ff, 3.0 V, 85 C, low | 1.00 | 24.6 | 2.28 | 0.105 | 0.056 | -4.1 | 20.9 | 193 | 9.2 | 18.73 |
+| ff, 3.0 V, 85 C, high | 1.00 | 19.0 | 1.71 | 0.093 | 0.050 | -4.3 | 19.2 | 318 | 12.9 | 18.51 |
+| ss, 3.0 V, -40 C, low | 1.00 | 19.6 | 2.44 | 0.251 | 0.110 | -4.2 | 23.4 | 220 | 10.8 | 19.93 |
+| ss, 3.0 V, 85 C, low | 1.00 | 25.5 | 2.43 | 0.157 | 0.071 | -4.0 | 20.0 | 303 | 10.0 | 17.92 |
+| ff, 3.6 V, -40 C, high | 1.00 | 14.7 | 1.69 | 0.165 | 0.064 | -4.5 | 23.3 | 195 | 15.8 | 21.91 |
+| ff, 3.6 V, 85 C, high | 1.00 | 19.3 | 1.73 | 0.092 | 0.049 | -4.3 | 19.7 | 298 | 13.8 | 20.18 |
+| sf, 3.0 V, 85 C | 1.00 | 21.1 | 1.92 | 0.102 | 0.054 | -4.2 | 19.5 | 265 | 11.3 | 19.43 |
+| sf, 3.6 V, -40 C | 1.00 | 16.2 | 1.89 | 0.183 | 0.071 | -4.4 | 23.0 | 59 | 13.8 | 22.40 |
+| fs, 3.0 V, 85 C | 1.00 | 22.2 | 2.11 | 0.153 | 0.068 | -4.2 | 19.3 | 382 | 12.9 | 18.18 |
+| fs, 3.6 V, -40 C | 1.00 | 17.5 | 2.15 | 0.244 | 0.106 | -4.4 | 23.4 | 235 | 14.2 | 21.42 |
+
+Neither bias_gen loop reaches 0 dB at any crossing, and the peaking cells idle below
+3.2 uA. Every row holds at every crossing except the sink headroom. Peak-2's gate bias at code 8
+falls below 0.105 V at the four fast or skewed hot corners, and at code 15 at nine of the twelve,
+as the own rows show at ff_hot. The first run of the crossings, before the splitter was centred
+between the MIM corners, gave 16.19 dBm in the function bench at ss, 3.0 V, 85 C with low
+passives (doc/failures.md).
 
 ## Production trim
 
@@ -272,7 +314,7 @@ A missing or garbled capture stops the trim with an error.
 | layout/ | core.tcl (the core in Magic), merge.tcl (merged extraction) and png.py (layout picture) |
 | design/ | The design procedure |
 | trim/ | The production trim |
-| benches/ | ngspice decks, the Tcl of the pa and loop benches, and records.tcl for the recorded runs |
+| benches/ | ngspice decks, the Tcl of the pa and loop benches, records.tcl for the recorded runs and crossed.tcl for the crossed corners |
 | signoff/ | kowhai.toml, core.toml, the copy of the locked limits, and pending |
 | tests/ | Own tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design_review.rst, failures.md, results.tcl and the layout picture |

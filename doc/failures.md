@@ -164,5 +164,48 @@ on g_p2. With only the earlier gate capacitance put back, Psat at ss_hot was 17.
 rest was recovered in the splitter. Lshunt tunes the common node, and a smaller coil tunes it for
 the gates' capacitance at full swing. On the extracted core at ss_hot, 1.5, 1.3, 1.2, 1.1, 1.0,
 0.9 and 0.8 nH gave 15.9, 17.2, 17.5, 17.7, 17.7, 17.5 and 16.7 dBm, and onset2 fell from 9.0
-to 5.9 dB as the coil shrank. Below 1.0 nH the gates are underdriven at P_rated. Lshunt is now
-1.1 nH, which gives 19.9 dBm at tt and 17.7 dBm at ss_hot.
+to 5.9 dB as the coil shrank. Below 1.0 nH the gates are underdriven at P_rated. Lshunt was set
+to 1.1 nH, which gave 19.9 dBm at tt and 17.7 dBm at ss_hot, and was changed again for the low
+capacitor corner (next entry).
+
+## Function at slow devices with low capacitors
+
+At the crossed corners (`make crossed`), ss at 3.0 V and 85 C with low resistors and capacitors
+gave 16.19 dBm in the function bench (code 8, P_rated), against 17.35 dBm at ss_hot with high
+ones. The low MIM corner moves the splitter's L-match (Cseries and Lshunt) off its tuning, and
+less drive reaches the gates. Lshunt alone recovered only 0.4 dB. Cseries from 19.85 to 21.8 um
+with Lshunt at 1.25 nH centres the match between the MIM corners: at those two corners the
+function bench gives 17.48 and 17.27 dBm, where 1.2 nH with 21.2 um gave 17.48 and 17.10 dBm and
+22.5 um with 1.15 nH gave 17.42 and 16.93 dBm.
+
+## Linear input path for the present cells, not landed
+
+A second linear input path was built for the present cells, with a 25 mA driver (a 500 um
+amplifier on a 1:250 mirror), a splitter whose main and peak-2 arms hang off one common node so
+that their phases stay together, second-harmonic traps at 4.8 GHz on g_m and g_p2, and a 110-ohm
+damping resistor at peak-1's lag node. A pfet_01v8 on g_p2, biased so that its capacitance
+falls as the swing grows, was tried first and left out: its capacitance fell by at most 10% of
+its own as the swing grew, so cancelling peak-2's 1 pF rise would have needed 8 to 10 pF of
+device, which breaks the 2 ns gate feed. The path was sized for the gate swings that ideal gate
+sources showed are needed (0.94, 1.07 and 0.84 V), which the tt gates reach at -4 dBm of drive.
+With peak-1's DAC made shallower to match (34 uA units), the extracted core gave:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Psat after the trim (dBm) | 19.52 | 17.41 |
+| onset2 (dB), with its code | 4.27, code 12 | 4.80, code 15 |
+| Gate compression (dB) | 1.50 | 1.67 |
+| Peak-1 phase error (deg) | 17.6 | 22.8 |
+| Iq (mA, schematic) | 30.0 | |
+
+The rated drive rule does not allow -4 dBm. With this path ss_hot at code 8 gives 16.13, 18.11,
+18.99, 19.33 and 19.41 dBm at -6, -4, -2, 0 and +1 dBm of drive, against a small-signal gain of
+20.9 dB, so it is 1.5 dB below its small-signal line at 0 dBm, as the first cut was, and the rule
+keeps P_rated at 0 dBm. At -2 and -1 dBm onset2 was already 5.5 and 6.4 dB at tt and 6.3 and
+7.1 dB at ss_hot, with 2.1 to 3.3 dB of gate compression. The present cells saturate at ss_hot
+only with gate swings 3 to 4 dB beyond what the input path can keep linear, so a linear path
+alone cannot land onset2 under the rule. The cells must saturate within the linear swing, which
+means either wider cells, whose gates the first resized attempt could not drive, or a combiner
+sized for less power (the output saturates near 19.4 dBm at ss_hot against the 17 dBm needed),
+which changes the procedure's sizes, the core and the splitter together. The path is not landed,
+and the product keeps the first cut's driver and splitter.
