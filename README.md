@@ -184,7 +184,8 @@ the schematic before every run.
 
 The times are wall-clock times of `signoff sim` at tt on one thread, taken while other runs
 shared the machine. Each run that simulates the core first spends 20 to 30 s matching its merged
-extraction against the schematic, so ac, for example, takes under 3 s with `--schematic`. CI_TIME_LINE
+extraction against the schematic, so ac, for example, takes under 3 s with `--schematic`. The
+whole of `.ci/run` on a fresh clone took 396 s on 8 cores, of which `make signoff` took 346 s.
 
 ## Recorded runs
 
