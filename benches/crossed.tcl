@@ -2,6 +2,7 @@
 # Short benches at crossed corners
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches runs.tcl]
 set parallel 3
 
 # Benches in running order, tran last
@@ -52,54 +53,6 @@ proc write_configuration {path} {
     close $handle
 }
 
-# Start one signoff sim run in a folder of its own
-proc start {bench corner} {
-    global out scratch running
-    set folder [file join $out runs $bench $corner]
-    file delete -force $folder
-    file mkdir $folder
-    set command [list signoff sim -j 1 $scratch $bench --corner $corner --samples 0 --out $folder]
-    set channel [open "|[list {*}$command 2>@1]" r]
-    fconfigure $channel -blocking 0
-    dict set running $channel [dict create bench $bench corner $corner folder $folder \
-        text "" start [clock milliseconds]]
-    fileevent $channel readable [list collect $channel]
-    say "started $bench at $corner"
-}
-
-# Gather a run's output, and close it at the end
-proc collect {channel} {
-    global running results changed
-    dict with running $channel {
-        append text [read $channel]
-    }
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    set run [dict get $running $channel]
-    dict unset running $channel
-    dict with run {
-        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        set handle [open [file join $folder signoff.txt] w]
-        puts -nonewline $handle $text
-        close $handle
-        set result [read_run $bench $corner $folder $text $status]
-        dict set result seconds $seconds
-        dict set results [list $bench $corner] $result
-        set problems [dict get $result problems]
-        set outcome [expr {[llength $problems] ? "failed: [join $problems {; }]" : \
-            "[dict size [dict get $result figures]] figures"}]
-        say [format "finished %s at %s in %.0f s, exit %d, %s" $bench $corner $seconds $status $outcome]
-    }
-    set changed 1
-}
-
 # Read the figures of one run from its log, and what went wrong
 proc read_run {bench corner folder text status} {
     set problems {}
@@ -123,21 +76,10 @@ proc read_run {bench corner folder text status} {
         return [dict create figures $figures problems $problems]
     }
     set log [lindex $logs 0]
-    set handle [open $log r]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    # take every line that opens with a name and an equals sign
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    foreach line $lines {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} {
-            continue
-        }
-        if {![regexp $number $value]} {
-            lappend problems "unreadable figure line '[string trim $line]' in $log"
-            continue
-        }
-        dict lappend figures $name $value
+    set read [runs::figures $log]
+    set figures [dict get $read figures]
+    foreach line [dict get $read unreadable] {
+        lappend problems "unreadable figure line '$line' in $log"
     }
     if {![dict size $figures]} {
         lappend problems "the bench printed no figures in $log"
@@ -145,17 +87,33 @@ proc read_run {bench corner folder text status} {
     return [dict create figures $figures problems $problems]
 }
 
-# Run every bench at every corner, a few at once
+# Run every bench at every corner, a few at once, each in a folder of its own
 proc run_all {pairs} {
-    global running parallel changed
-    set running {}
-    set waiting $pairs
-    while {[llength $waiting] || [dict size $running]} {
-        while {[llength $waiting] && [dict size $running] < $parallel} {
-            start {*}[lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
+    global out scratch parallel results
+    set jobs {}
+    foreach pair $pairs {
+        lassign $pair bench corner
+        set folder [file join $out runs $bench $corner]
+        file delete -force $folder
+        file mkdir $folder
+        lappend jobs [list "$bench at $corner" [list signoff sim -j 1 $scratch $bench \
+            --corner $corner --samples 0 --out $folder]]
+    }
+    set runs [runs::run_all $jobs $parallel say]
+    foreach pair $pairs {
+        lassign $pair bench corner
+        set folder [file join $out runs $bench $corner]
+        set run [dict get $runs "$bench at $corner"]
+        set text [dict get $run text]
+        set handle [open [file join $folder signoff.txt] w]
+        puts -nonewline $handle $text
+        close $handle
+        set result [read_run $bench $corner $folder $text [dict get $run status]]
+        dict set result seconds [dict get $run seconds]
+        dict set results $pair $result
+        foreach problem [dict get $result problems] {
+            say "$bench at $corner: $problem"
         }
-        vwait changed
     }
 }
 

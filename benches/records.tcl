@@ -2,69 +2,49 @@
 # Recorded runs of the pa bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches runs.tcl]
 set parallel 4
 
 proc say {text} {
     puts "records: $text"
+    flush stdout
 }
 
-# Start one pa run at a corner with bench settings, return its folder
-proc start {tag corner settings} {
-    global root jobs
-    set folder [file join $root build records $tag]
-    file delete -force $folder
-    file mkdir [file dirname $folder]
-    set command [list env {*}$settings signoff sim signoff/kowhai.toml pa --corner $corner \
-        --samples 0 --out $folder]
-    set channel [open "|[list {*}$command 2>@1] " r]
-    fconfigure $channel -blocking 0
-    dict set jobs $tag [dict create channel $channel folder $folder text ""]
-    say "started $tag ($corner, $settings)"
-}
-
-# Run a list of {tag corner settings}, a few at once
+# Run a list of {tag corner settings} through pa, a few at once, and read each one's figures
 proc run_all {runs} {
-    global jobs parallel root
+    global root parallel
     set jobs {}
-    set waiting $runs
+    foreach run $runs {
+        lassign $run tag corner settings
+        set folder [file join $root build records $tag]
+        file delete -force $folder
+        file mkdir [file dirname $folder]
+        lappend jobs [list $tag [list env {*}$settings signoff sim signoff/kowhai.toml pa \
+            --corner $corner --samples 0 --out $folder]]
+    }
+    set done [runs::run_all $jobs $parallel say]
     set results {}
-    while {[llength $waiting] || [dict size $jobs]} {
-        while {[llength $waiting] && [dict size $jobs] < $parallel} {
-            start {*}[lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-        }
-        after 500
-        foreach tag [dict keys $jobs] {
-            set channel [dict get $jobs $tag channel]
-            dict set jobs $tag text "[dict get $jobs $tag text][read $channel]"
-            if {[eof $channel]} {
-                fconfigure $channel -blocking 1
-                set failed [catch {close $channel}]
-                dict set results $tag [figures [dict get $jobs $tag folder] $tag $failed]
-                dict unset jobs $tag
-                say "finished $tag"
-            }
-        }
+    foreach run $runs {
+        set tag [lindex $run 0]
+        set status [dict get $done $tag status]
+        dict set results $tag [figures [file join $root build records $tag] $tag $status]
     }
     return $results
 }
 
 # Read the figures that a pa run printed
-proc figures {folder tag failed} {
+proc figures {folder tag status} {
     set logs [glob -nocomplain -directory [file join $folder spec pa] */command.log]
     if {[llength $logs] != 1} {
         error "run $tag left no single command.log under $folder"
     }
-    set handle [open [lindex $logs 0] r]
-    set text [read $handle]
-    close $handle
     set values {}
-    foreach {whole name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
-        dict set values $name $value
+    dict for {name numbers} [dict get [runs::figures [lindex $logs 0]] figures] {
+        dict set values $name [lindex $numbers end]
     }
     if {![dict size $values]} {
         say "run $tag printed no figures: see [lindex $logs 0]"
-    } elseif {$failed} {
+    } elseif {$status != 0} {
         say "run $tag missed a row or exited non-zero: see [file join $folder spec]"
     }
     return $values
@@ -128,8 +108,14 @@ proc onset2 {} {
                 error "the trim at $corner gave no $name"
             }
         }
+        # Skip a code that the range clips onto one already run
+        set codes {}
         foreach offset {-2 0 2} {
             set code2 [expr {min(15, max(0, [dict get $values code2] + $offset))}]
+            if {$code2 in $codes} {
+                continue
+            }
+            lappend codes $code2
             lappend runs [list onset2_${corner}_$offset $corner \
                 [list "PA_CODES=[dict get $values code1] $code2"]]
         }

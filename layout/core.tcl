@@ -176,6 +176,18 @@ proc split_rows {total longest} {
     return $rows
 }
 
+# Return the centres of count rows stacked from a tap at y, and the taps between and around them
+proc row_places {count y offset} {
+    set centres {}
+    set taps [list $y]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres [expr {$y + $offset}]
+        set y [expr {$y + 2 * $offset}]
+        lappend taps $y
+    }
+    return [list $centres $taps]
+}
+
 # Draw a row of fingers centred on yc from x0, with drain strap above and source strap below the centre line
 # Even contact columns are drains. Returns {x0 x1} of the straps.
 proc mos_row {spec nf x0 yc {column 0.29}} {
@@ -458,25 +470,11 @@ proc stack {name head} {
     # Rows and taps from the bottom, over the feed and the vss bus
     set vss0 [expr {$head + 0.9}]
     set vss1 [expr {$vss0 + $bus}]
-    set offset [tap_offset $lower $strap]
-    set yt [expr {$vss1 + 0.6 + 0.29}]
-    set lower_taps [list $yt]
-    set lower_centres {}
-    foreach nf $lower_rows {
-        lappend lower_centres [expr {$yt + $offset}]
-        set yt [expr {$yt + 2 * $offset}]
-        lappend lower_taps $yt
-    }
-    set offset [tap_offset $upper $cas_strap]
-    set yt [expr {$yt + 2.6 + 0.29}]
-    set upper_taps [list $yt]
-    set upper_centres {}
-    foreach nf $upper_rows {
-        lappend upper_centres [expr {$yt + $offset}]
-        set yt [expr {$yt + 2 * $offset}]
-        lappend upper_taps $yt
-    }
-    set drain0 [expr {$yt + 0.29 + 0.6}]
+    lassign [row_places [llength $lower_rows] [expr {$vss1 + 0.6 + 0.29}] \
+        [tap_offset $lower $strap]] lower_centres lower_taps
+    lassign [row_places [llength $upper_rows] [expr {[lindex $lower_taps end] + 2.6 + 0.29}] \
+        [tap_offset $upper $cas_strap]] upper_centres upper_taps
+    set drain0 [expr {[lindex $upper_taps end] + 0.29 + 0.6}]
     set drain1 [expr {$drain0 + $bus}]
     set top [expr {$drain1 + 1.0}]
 

@@ -315,7 +315,7 @@ A missing or garbled capture stops the trim with an error.
 | layout/ | core.tcl (the core in Magic), merge.tcl (merged extraction) and png.py (layout picture) |
 | design/ | The design procedure |
 | trim/ | The production trim |
-| benches/ | ngspice decks, the Tcl of the pa and loop benches, records.tcl for the recorded runs and crossed.tcl for the crossed corners |
+| benches/ | ngspice decks, the Tcl of the pa and loop benches, records.tcl for the recorded runs and crossed.tcl for the crossed corners, which share the parallel runner in runs.tcl |
 | signoff/ | kowhai.toml, core.toml, the copy of the locked limits, and pending |
 | tests/ | Own tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design_review.rst, failures.md, results.tcl and the layout picture |
