@@ -34,7 +34,7 @@ namespace eval procedure {
     # Cells: gate swing and bias in V, onset back-off in dB (0 for the main),
     # current margin, upper-to-lower width ratio
     variable cells {
-        main   {swing 0.70 bias 0.70 onset_db 0   margin 1.1 upper_ratio 2.0}
+        main   {swing 0.70 bias 0.70 onset_db 0   margin 1.1 upper_ratio 1.875}
         peak1  {swing 0.90 bias 0.33 onset_db 9.5 margin 1.1 upper_ratio 1.5}
         peak2  {swing 0.75 bias 0.13 onset_db 3.5 margin 1.3 upper_ratio 0.5}
     }

@@ -8,7 +8,7 @@ set sizes [dict create]
 
 # Cells
 dict set sizes main.lower       {model nfet_01v8 w 3.2 l 0.15 nf 100 row 100}       ;# one row
-dict set sizes main.upper       {model nfet_g5v0d10v5 w 10 l 0.5 nf 64 row 64}      ;# one row
+dict set sizes main.upper       {model nfet_g5v0d10v5 w 9.375 l 0.5 nf 64 row 64}   ;# one row
 dict set sizes peak1.lower      {model nfet_01v8 w 5 l 0.15 nf 132 row 66}          ;# two rows
 dict set sizes peak1.upper      {model nfet_g5v0d10v5 w 10 l 0.5 nf 99 row 99}
 dict set sizes peak2.lower      {model nfet_01v8 w 5 l 0.15 nf 650 row 130}         ;# five rows
@@ -17,7 +17,7 @@ dict set sizes peak2.upper      {model nfet_g5v0d10v5 w 10 l 0.5 nf 163 row 163}
 # Replicas: lower device, cascode, follower from vdd, and the pull-down string of each
 # Each lower replica is drawn in its cell's finger width.
 dict set sizes main.replica.lower     {model nfet_01v8 w 3.2 l 0.15 nf 2}
-dict set sizes main.replica.upper     {model nfet_g5v0d10v5 w 6.4 l 0.5 nf 2}
+dict set sizes main.replica.upper     {model nfet_g5v0d10v5 w 6 l 0.5 nf 2}
 dict set sizes main.replica.follower  {model nfet_g5v0d10v5 w 4 l 0.5 nf 1}
 dict set sizes peak1.replica.lower    {model nfet_01v8 w 5 l 0.15 nf 1}
 dict set sizes peak1.replica.upper    {model nfet_g5v0d10v5 w 7.5 l 0.5 nf 1}

@@ -5,14 +5,14 @@
 
 * cells, widths from design/procedure.tcl
 * The main's lower device is 100 fingers of 3.2 um, so that two fingers are its replica at 1/50.
-xmain d_m g_m vcas_m vss pa_cell wl=320 nfl=100 wu=640 nfu=64
+xmain d_m g_m vcas_m vss pa_cell wl=320 nfl=100 wu=600 nfu=64
 xpeak1 d_p1 g_p1 vcas_p vss pa_cell wl=660 nfl=132 wu=990 nfu=99
 xpeak2 d_p2 g_p2 vcas_p vss pa_cell wl=3250 nfl=650 wu=1630 nfu=163
 
 * replicas
 * Each is a cascode copy of its cell, upper at the cell's width ratio, so that its lower device
 * sees the cell's drain voltage. The main is 1/50 of its cell, 40 uA for 2 mA.
-xrep_m vrep_m ibias_m vcas_m vdd vss replica w=6.4 nf=2 wu=12.8 nfu=2 wf=4 nff=1 lr=0.15
+xrep_m vrep_m ibias_m vcas_m vdd vss replica w=6.4 nf=2 wu=12 nfu=2 wf=4 nff=1 lr=0.15
 * peaks near their cells' crest density at onset, in the cells' 5 um fingers
 xrep_p1 vrep_p1 ibias_p1 vcas_p vdd vss replica w=5 nf=1 wu=7.5 nfu=1 wf=100 nff=10 lr=0.15
 xrep_p2 vrep_p2 ibias_p2 vcas_p vdd vss replica w=15 nf=3 wu=7.5 nfu=1 wf=100 nff=10 lr=0.15

@@ -39,7 +39,7 @@ C {devices/iopin.sym} -120 220 0 1 {name=p6 lab=vdd_p2}
 C {devices/iopin.sym} 520 0 0 0 {name=p7 lab=rf_out}
 C {devices/iopin.sym} -120 320 0 1 {name=p8 lab=vss}
 N 200 -40 200 0 {lab=d_p2}
-C {coil.sym} 0 -260 0 0 {name=L1 L=5.001n}
+C {coil.sym} 0 -260 0 0 {name=L1 L=5.083n}
 T {L1: Z14 line end, 0.37 pF of main drain} 20 -280 0 0 0.2 0.2 {}
 C {coil.sym} 0 60 0 0 {name=L2 L=3.491n}
 T {L2: Z23 line end, 0.63 pF of peak-1 drain} -150 40 0 0 0.2 0.2 {}
