@@ -125,7 +125,10 @@ proc sweep_deck {code1 code2 stress_nodes} {
         }
     }
     lappend lines "save $saved"
-    lappend lines [format "tran 5p %.6e 0 5p" $time]
+    # Step 84 times a cycle. With 5 ps steps, which do not divide the cycle, each window's
+    # average picked up part of the rail coils' RF current and moved from step to step by 0.5 mA.
+    set timestep [expr {$period / 84.0}]
+    lappend lines [format "tran %.6e %.6e 0 %.6e" $timestep $time $timestep]
     lappend lines "let phase = 2*pi*$frequency*time"
     lappend lines "let in_phase = v(rf_out)*cos(phase)" "let quadrature = v(rf_out)*sin(phase)"
     lappend lines "let cosine = cos(phase)" "let sine = sin(phase)"
