@@ -206,20 +206,28 @@ proc procedure::operate {parts drain_f load frequency coil_q rating_hz cap_scale
     return [dict create output $output delivered $delivered loads $loads voltages $voltages]
 }
 
-# Peak drive: equal currents, peak-1 lagging by 90 deg, scaled to the swing
+# Peak drive: peak-1 lagging by 90 deg, and each current scaled until its drain swings fully
+# Equal currents would leave two drains short of the swing while the third limits.
 proc procedure::peak {parts drain_f load frequency coil_q rating_hz cap_scale swing} {
-    set unit {{1.0 0.0} {0.0 -1.0} {1.0 0.0}}
-    set result [operate $parts $drain_f $load $frequency $coil_q $rating_hz $cap_scale $unit]
-    set highest 0.0
-    foreach voltage [lrange [dict get $result voltages] 0 2] {
-        set highest [expr {max($highest, [cabs $voltage])}]
+    set currents {{0.01 0.0} {0.0 -0.01} {0.01 0.0}}
+    for {set pass 0} {$pass < 400} {incr pass} {
+        set result [operate $parts $drain_f $load $frequency $coil_q $rating_hz $cap_scale $currents]
+        set worst 0.0
+        set next {}
+        foreach current $currents voltage [lrange [dict get $result voltages] 0 2] {
+            set ratio [expr {$swing / [cabs $voltage]}]
+            set worst [expr {max($worst, abs($ratio - 1.0))}]
+
+            # Take half the step in decibels, which keeps the three from overshooting together
+            set step [expr {sqrt($ratio)}]
+            lappend next [list [expr {$step * [lindex $current 0]}] [expr {$step * [lindex $current 1]}]]
+        }
+        if {$worst < 1e-6} {
+            return $result
+        }
+        set currents $next
     }
-    set scale [expr {$swing / $highest}]
-    set currents {}
-    foreach current $unit {
-        lappend currents [list [expr {$scale * [lindex $current 0]}] [expr {$scale * [lindex $current 1]}]]
-    }
-    return [operate $parts $drain_f $load $frequency $coil_q $rating_hz $cap_scale $currents]
+    error [format "no drive brings every drain to %.3g V at %.3g GHz" $swing [expr {$frequency / 1e9}]]
 }
 
 # Main cell alone, as below peak-1's onset
@@ -320,12 +328,17 @@ proc procedure::design {settings} {
 
     set band {}
     foreach frequency {2.2e9 2.3e9 2.4e9 2.5e9 2.6e9} {
-        set full [peak $parts $drain_f $load $frequency $coil_q $rating_hz 1.0 $swing]
         set back [backoff $parts $drain_f $load $frequency $coil_q $rating_hz 1.0]
-        dict set band $frequency [dict create \
-            psat_dbm [dbm [dict get $full output]] \
-            efficiency_peak [expr {[dict get $full output] / [dict get $full delivered]}] \
+        dict set band $frequency [dict create psat_dbm none efficiency_peak none \
             efficiency_backoff [expr {[dict get $back output] / [dict get $back delivered]}]]
+
+        # Far off centre the fixed phases can leave a drain that no current brings to the swing
+        if {[catch {peak $parts $drain_f $load $frequency $coil_q $rating_hz 1.0 $swing} full]} {
+            dict set band $frequency reason $full
+            continue
+        }
+        dict set band $frequency psat_dbm [dbm [dict get $full output]]
+        dict set band $frequency efficiency_peak [expr {[dict get $full output] / [dict get $full delivered]}]
     }
     return [dict create lines $lines sizes $sizes drain_f $drain_f parts $parts corners $corners band $band]
 }
@@ -374,9 +387,18 @@ proc procedure::report {settings result} {
     puts "\n# band, nominal capacitors"
     dict for {frequency figures} [dict get $result band] {
         set ghz [string map {. p} [format %.1f [expr {$frequency / 1e9}]]]
-        puts [format "efficiency_peak_%s_pct = %.3g" $ghz [expr {100 * [dict get $figures efficiency_peak]}]]
+        if {[dict exists $figures reason]} {
+            puts "# $ghz GHz: [dict get $figures reason]"
+            puts "efficiency_peak_${ghz}_pct = none"
+        } else {
+            puts [format "efficiency_peak_%s_pct = %.3g" $ghz [expr {100 * [dict get $figures efficiency_peak]}]]
+        }
         puts [format "efficiency_backoff_%s_pct = %.3g" $ghz [expr {100 * [dict get $figures efficiency_backoff]}]]
-        puts [format "psat_%s_dbm = %.4g" $ghz [dict get $figures psat_dbm]]
+        if {[dict exists $figures reason]} {
+            puts "psat_${ghz}_dbm = none"
+        } else {
+            puts [format "psat_%s_dbm = %.4g" $ghz [dict get $figures psat_dbm]]
+        }
     }
 }
 

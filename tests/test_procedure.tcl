@@ -73,3 +73,19 @@ foreach cell {main peak1 peak2} {
     regexp "x$cell \[^\n\]* pa_cell wl=(\\d+) nfl=\\d+ wu=(\\d+)" $core -> lower upper
     harness::equal procedure_core_$cell [list list $lower $upper] [list [dict get $figures ${cell}_lower_um] [dict get $figures ${cell}_upper_um]]
 }
+
+# the peak drive brings every drain of the lossy network to the swing, and says when it cannot
+proc lossy_swings {swing frequency} {
+    set result [procedure::design $procedure::product]
+    set parts [dict get $result parts]
+    set drain_f [dict get $result drain_f]
+    set peak [procedure::peak $parts $drain_f 50.0 $frequency 15.0 2.4e9 1.0 $swing]
+    set swings {}
+    foreach voltage [lrange [dict get $peak voltages] 0 2] {
+        lappend swings [format %.4f [procedure::cabs $voltage]]
+    }
+    return $swings
+}
+harness::equal procedure_peak_full_swing [list lossy_swings 2.35 2.4e9] {2.3500 2.3500 2.3500}
+harness::equal procedure_peak_slow_swing [list lossy_swings 2.05 2.4e9] {2.0500 2.0500 2.0500}
+harness::fails procedure_peak_out_of_band [list lossy_swings 2.35 2.6e9] {*no drive brings every drain*}
