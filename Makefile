@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep crossed
+.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep crossed onset-study
 
 all: netlists layout
 
@@ -61,6 +61,10 @@ onset2-sweep: netlists
 
 code-sweep: netlists
 	tclsh benches/records.tcl codes
+
+# Bias that each onset needs with linear gates, from ideal gate sources
+onset-study: netlists
+	tclsh benches/onset_study.tcl
 
 # Short benches at the crossings of process, supply, temperature and passives
 crossed: netlists layout
