@@ -14,6 +14,7 @@ set frequency 2.4e9
 set step_db 0.5
 set steps 33
 set rounds 8
+set window {2.5 4.5}
 set floor_v 0.105
 
 proc say {text} {
@@ -24,10 +25,11 @@ proc say {text} {
 # Cases: main swing at the rated drive, the peaks' swing ratios, peak-2's lower width and the
 # onset2 target. The ratios 1.11 and 1.07 are those of the splitter's small-signal gate swings.
 set cases {
-    present_095   {swing 0.95 ratio1 1.11 ratio2 1.07 scale2 1 target2 3.5}
-    present_080   {swing 0.80 ratio1 1.11 ratio2 0.90 scale2 1 target2 4.5}
-    double_095    {swing 0.95 ratio1 1.11 ratio2 0.70 scale2 2 target2 3.5}
-    triple_095    {swing 0.95 ratio1 1.11 ratio2 0.60 scale2 3 target2 3.5}
+    present       {swing 0.95 ratio1 1.11 ratio2 1.07 scale2 1 target2 3.5}
+    double_070    {swing 0.95 ratio1 1.11 ratio2 0.70 scale2 2 target2 3.5}
+    double_063    {swing 0.95 ratio1 1.11 ratio2 0.63 scale2 2 target2 3.5}
+    triple_060    {swing 0.95 ratio1 1.11 ratio2 0.60 scale2 3 target2 3.5}
+    quadruple_055 {swing 0.95 ratio1 1.11 ratio2 0.55 scale2 4 target2 3.5}
 }
 set corner_names {tt ss_hot ff_hot ss_cold ff_cold}
 
@@ -259,17 +261,44 @@ for {set round 1} {$round <= $rounds} {incr round} {
     }
 }
 
-# Write the record
-set lines [list "Onset study at the rated swing, gates driven by ideal sources (peak-2 gate bias for its onset target, against the DAC sink's $floor_v V)" \
-    "| Case | Corner | Main swing (V) | Peak-2 swing (V) | Peak-2 width (um) | onset2 target (dB) | onset2 reached (dB) | Peak-2 bias (V) | Peak-2 rail (mA) | Output (dBm) |" \
-    "|---|---|---|---|---|---|---|---|---|---|"]
-set below 0
+# Run once more with peak-2's gate at the sink's floor, the deepest bias the DAC can set
+say "round at the sink floor"
+set jobs {}
+dict for {key run} $state {
+    set tag [string map {/ _} $key]_floor
+    deck $tag.sp [dict get $corners [dict get $run corner]] $cells [dict get $run case] [dict get $run bias1] $floor_v
+    lappend jobs [list $key [list ngspice -b $tag.sp]]
+}
+set done [runs::run_all $jobs $parallel say]
+dict for {key run} $state {
+    set result [dict get $done $key]
+    if {[dict get $result status] != 0} {
+        error "ngspice failed on $key at the sink floor"
+    }
+    lassign [read_run [dict get $result text]] rows pout
+    set rated [lindex $rows end 3]
+    set backoff none
+    if {$rated >= 1.0} {
+        set onset [trim::onset $rows 3 0.0]
+        set backoff [expr {$onset eq "" ? "none" : -$onset}]
+    }
+    dict set run floor [list $floor_v $backoff $rated $pout]
+    dict set state $key $run
+}
+
+# Write the record: the trim can set any bias at or above the floor
+set lines [list "Onset study: gates driven by ideal sources at the rated swing, peak-2's bias moved to its onset target but not below the DAC sink's $floor_v V" \
+    "| Case | Corner | Peak-2 width (um) | Peak-2 swing (V) | Bias for onset2 at [dict get [lindex $cases 1] target2] dB (V) | Bias the trim can set (V) | onset2 there (dB) | Peak-2 rail (mA) | Output (dBm) |" \
+    "|---|---|---|---|---|---|---|---|---|"]
+set outside 0
 dict for {key run} $state {
     lassign [split $key /] name corner
     set case [dict get $run case]
     set target [dict get $case target2]
+    set swing2 [expr {[dict get $case swing] * [dict get $case ratio2]}]
+    set width2 [expr {[lindex [dict get $cells peak2] 0] * [dict get $case scale2]}]
 
-    # Report the live run nearest its target
+    # Take the live run nearest the target, and the floor run when that needs a deeper bias
     set best {}
     foreach record [dict get $run runs2] {
         lassign $record bias backoff rated pout
@@ -277,22 +306,23 @@ dict for {key run} $state {
             set best $record
         }
     }
-    set swing2 [expr {[dict get $case swing] * [dict get $case ratio2]}]
-    set width2 [expr {[lindex [dict get $cells peak2] 0] * [dict get $case scale2]}]
-    if {![llength $best]} {
-        incr below
-        lappend lines [format "| %s | %s | %.2f | %.2f | %.0f | %.1f | none | none | none | none |" $name $corner \
-            [dict get $case swing] $swing2 $width2 $target]
-        continue
+    set needed [expr {[llength $best] && abs([lindex $best 1] - $target) <= 0.25 ? [format %.3f [lindex $best 0]] : "none"}]
+    set chosen $best
+    if {$needed eq "none" || $needed < $floor_v} {
+        set chosen [dict get $run floor]
     }
-    lassign $best bias backoff rated pout
-    if {$bias < $floor_v || abs($backoff - $target) > 0.25} {
-        incr below
+    lassign $chosen bias backoff rated pout
+    if {$backoff eq "none" || $backoff < [lindex $window 0] || $backoff > [lindex $window 1]} {
+        incr outside
+        set shown [expr {$backoff eq "none" ? "none" : [format %.2f $backoff]}]
+    } else {
+        set shown [format %.2f $backoff]
     }
-    lappend lines [format "| %s | %s | %.2f | %.2f | %.0f | %.1f | %.2f | %.3f | %.1f | %.2f |" $name $corner \
-        [dict get $case swing] $swing2 $width2 $target $backoff $bias $rated $pout]
+    lappend lines [format "| %s | %s | %.0f | %.2f | %s | %.3f | %s | %.1f | %.2f |" $name $corner \
+        $width2 $swing2 $needed $bias $shown $rated $pout]
 }
-lappend lines "onset study: $below of [dict size $state] cases miss their target or need peak-2's gate below $floor_v V"
+lappend lines "onset study: $outside of [dict size $state] runs leave onset2 outside [lindex $window 0] to [lindex $window 1] dB"
+
 # Keep every run's bias, onset and rail current beside the record
 set handle [open [file join $folder runs.txt] w]
 dict for {key run} $state {
