@@ -14,7 +14,7 @@ C {devices/opin.sym} -140 1420 0 0 {name=p7 lab=idac2}
 C {devices/opin.sym} 320 1420 0 0 {name=p8 lab=idrv}
 C {devices/opin.sym} 100 1960 0 0 {name=p9 lab=vcas_d}
 C {devices/opin.sym} 100 1830 0 0 {name=p10 lab=vcas_m}
-C {devices/opin.sym} 100 2080 0 0 {name=p11 lab=vcas_p}
+C {devices/opin.sym} 200 2340 0 0 {name=p11 lab=vcas_p}
 T {Cascode bias} -1000 -1560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -800 -1420 0 0 {name=M1
 W=40
@@ -884,9 +884,9 @@ N 240 1390 240 1420 {lab=idrv}
 N 240 1420 320 1420 {lab=idrv}
 T {Cascode voltages} -1000 1640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 1760 0 0 {name=M40
-W=400
+W=2400
 L=4
-nf=40
+nf=240
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -899,11 +899,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -620 1760 0 0 {name=l86 lab=pgate_ptat}
 C {devices/lab_pin.sym} -580 1760 0 1 {name=l87 lab=vdd}
-T {M40: ten PTAT units, no room for a cascode at 3.0 V} -740 1750 0 1 0.25 0.25 {}
+T {M40: sixty PTAT units, no room for a cascode at 3.0 V} -740 1750 0 1 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 1760 0 0 {name=M41
-W=560
+W=3360
 L=4
-nf=56
+nf=336
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -916,41 +916,79 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -280 1760 0 0 {name=l88 lab=pgate_ctat}
 C {devices/lab_pin.sym} -240 1760 0 1 {name=l89 lab=vdd}
-T {M41: fourteen Vbe units, the mix cancels the resistor TC} -130 1750 0 0 0.25 0.25 {}
+T {M41: eighty-four Vbe units, the mix cancels the resistor TC.
+With M40 the string carries 1.44 mA, so that vcas_m
+sees about 0.4 kohm down to the node that M42 holds.} -130 1740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -480 1900 0 0 {name=R5
 W=1.41
 L=4.22
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=6}
 C {devices/lab_pin.sym} -500 1900 0 0 {name=l90 lab=vss}
-T {R5: 1.25k, 0.3 V step} -570 1890 0 1 0.25 0.25 {}
+T {R5: six 1.25k in parallel, 0.3 V step} -570 1890 0 1 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -480 2020 0 0 {name=R6
 W=1.41
 L=4.22
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=6}
 C {devices/lab_pin.sym} -500 2020 0 0 {name=l91 lab=vss}
-T {R6: 1.25k, 0.3 V step} -570 2010 0 1 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -480 2140 0 0 {name=R7
+T {R6: six 1.25k in parallel, 0.3 V step} -570 2010 0 1 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -480 2260 0 0 {name=R7
 W=1.41
-L=33.14
+L=31.2
 model=res_high_po
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} -500 2140 0 0 {name=l92 lab=vss}
-C {devices/lab_pin.sym} -480 2170 0 0 {name=l93 lab=vss}
-T {R7: 7.9k, 1.9 V at 240 uA} -570 2130 0 1 0.25 0.25 {}
+mult=8}
+C {devices/lab_pin.sym} -500 2260 0 0 {name=l92 lab=vss}
+C {devices/lab_pin.sym} -480 2290 0 0 {name=l93 lab=vss}
+T {R7: eight 7.47k in parallel, a 2.03 mA sink that takes
+the string's 1.44 mA and the 0.6 mA of M42} -570 2250 0 1 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1860 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} -300 1890 0 0 {name=l94 lab=vss}
-T {C1: six 30 um squares, 10.9 pF} -190 1860 0 0 0.25 0.25 {}
+T {C1: six 30 um squares, 10.9 pF. More capacitance here slows
+the recovery more than it shrinks the main's step.} -190 1850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1990 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} -300 2020 0 0 {name=l95 lab=vss}
 T {C2: 10.9 pF} -190 1990 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 2110 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {devices/lab_pin.sym} -300 2140 0 0 {name=l96 lab=vss}
-T {C3: 10.9 pF} -190 2110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 2230 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
+C {devices/lab_pin.sym} -300 2260 0 0 {name=l96 lab=vss}
+T {C5: 16.3 pF. With R8 it keeps the 0.5 V of RF ripple on vcas_p
+off the source of M42, which would rectify it and lift vcas_p by 0.1 V.} -270 2245 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 40 2260 0 0 {name=R8
+W=1.41
+L=4.22
+model=res_high_po
+spiceprefix=X
+mult=12}
+C {devices/lab_pin.sym} 20 2260 0 0 {name=l116 lab=vss}
+T {R8: twelve 1.25k in parallel, 104 ohm,
+so vcas_p refills from C5 in about 2 ns} 80 2250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2370 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2400 0 0 {name=l117 lab=vss}
+T {C3: 10.9 pF carries the first
+nanosecond of the peaks' draw} 160 2385 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} -60 2120 0 0 {name=M42
+W=1200
+L=1
+nf=120
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_05v0_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 2120 0 0 {name=l102 lab=ngate_vcas}
+C {devices/lab_pin.sym} -40 2090 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} -40 2120 0 1 {name=l104 lab=vss}
+T {M42: native follower holds vcas_p, 0.6 mA at 5 uA a finger
+gives gm near 15 mS. A g5v0d10v5 follower would need
+its gate above vdd at 3.0 V.} 0 2100 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} -660 1700 0 0 {name=l101 lab=vdd}
 N -660 1700 -580 1700 {lab=vdd}
 N -580 1700 -240 1700 {lab=vdd}
@@ -967,7 +1005,100 @@ N -480 1930 -480 1960 {lab=vcas_d}
 N -480 1960 -480 1990 {lab=vcas_d}
 N -480 1960 -300 1960 {lab=vcas_d}
 N -300 1960 100 1960 {lab=vcas_d}
-N -480 2050 -480 2080 {lab=vcas_p}
-N -480 2080 -480 2110 {lab=vcas_p}
-N -480 2080 -300 2080 {lab=vcas_p}
-N -300 2080 100 2080 {lab=vcas_p}
+N -480 2050 -480 2200 {lab=follower_p}
+N -480 2200 -480 2230 {lab=follower_p}
+N -480 2200 -300 2200 {lab=follower_p}
+N -300 2200 -160 2200 {lab=follower_p}
+N -160 2200 -40 2200 {lab=follower_p}
+C {devices/lab_wire.sym} -160 2200 0 0 {name=l118 sig_type=std_logic lab=follower_p}
+N -40 2200 40 2200 {lab=follower_p}
+N -40 2150 -40 2200 {lab=follower_p}
+N 40 2200 40 2230 {lab=follower_p}
+N 40 2290 40 2340 {lab=vcas_p}
+N 40 2340 120 2340 {lab=vcas_p}
+N 120 2340 200 2340 {lab=vcas_p}
+T {Follower gate} 400 1640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1760 0 0 {name=M44
+W=100
+L=4
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1760 0 0 {name=l105 lab=pgate_ptat}
+C {devices/lab_pin.sym} 420 1760 0 1 {name=l106 lab=vdd}
+T {M44: 2.5 PTAT units} 440 1720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1760 0 0 {name=M45
+W=140
+L=4
+nf=14
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 1760 0 0 {name=l107 lab=pgate_ctat}
+C {devices/lab_pin.sym} 720 1760 0 1 {name=l108 lab=vdd}
+T {M45: 3.5 Vbe units, the string's mix at 60 uA} 760 1720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 560 1920 0 0 {name=M43
+W=120
+L=1
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_05v0_nvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 1920 0 1 {name=l109 lab=vss}
+T {M43: replica of M42, a tenth of its width at 60 uA,
+so that both run at one density and one body bias} 620 1930 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} 580 1980 3 0 {name=l110 sig_type=std_logic lab=vcas_replica}
+C {sky130_fd_pr/res_high_po.sym} 580 2040 0 0 {name=R9
+W=1.41
+L=135.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 2040 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 580 2070 0 0 {name=l112 lab=vss}
+T {R9: 31.7k, 1.9 V at 60 uA} 620 2030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1860 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1890 0 0 {name=l113 lab=vss}
+T {C4: 3.6 pF against the gate charge
+that M42 moves during a dip} 860 1870 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 900 1830 0 1 {name=l114 lab=ngate_vcas}
+C {devices/lab_pin.sym} 340 1700 0 0 {name=l115 lab=vdd}
+N 340 1700 420 1700 {lab=vdd}
+N 420 1700 720 1700 {lab=vdd}
+N 420 1700 420 1730 {lab=vdd}
+N 720 1700 720 1730 {lab=vdd}
+N 420 1790 420 1830 {lab=ngate_vcas}
+N 720 1790 720 1830 {lab=ngate_vcas}
+N 420 1830 580 1830 {lab=ngate_vcas}
+N 580 1830 720 1830 {lab=ngate_vcas}
+N 720 1830 820 1830 {lab=ngate_vcas}
+N 820 1830 900 1830 {lab=ngate_vcas}
+N 580 1830 580 1860 {lab=ngate_vcas}
+N 580 1860 580 1890 {lab=ngate_vcas}
+N 520 1860 580 1860 {lab=ngate_vcas}
+N 520 1860 520 1920 {lab=ngate_vcas}
+N 520 1920 540 1920 {lab=ngate_vcas}
+N 580 1950 580 1980 {lab=vcas_replica}
+N 580 1980 580 2010 {lab=vcas_replica}
