@@ -945,13 +945,13 @@ C {devices/lab_pin.sym} -500 2260 0 0 {name=l92 lab=vss}
 C {devices/lab_pin.sym} -480 2290 0 0 {name=l93 lab=vss}
 T {R7: eight 7.47k in parallel, a 2.03 mA sink that takes
 the string's 1.44 mA and the 0.6 mA of M42} -570 2250 0 1 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1860 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1860 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} -300 1890 0 0 {name=l94 lab=vss}
-T {C1: six 30 um squares, 10.9 pF. More capacitance here slows
+T {C1: three 30 um squares, 5.4 pF. More capacitance here slows
 the recovery more than it shrinks the main's step.} -190 1850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1990 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1990 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} -300 2020 0 0 {name=l95 lab=vss}
-T {C2: 10.9 pF} -190 1990 0 0 0.25 0.25 {}
+T {C2: 5.4 pF, likewise} -190 1990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 2230 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} -300 2260 0 0 {name=l96 lab=vss}
 T {C5: 16.3 pF. With R8 it keeps the 0.5 V of RF ripple on vcas_p
