@@ -40,7 +40,7 @@ dict set sizes peak2.feed       {model res_high_po_5p73 w 5.73 l 4.3}
 # Trim DACs
 # A switch has 2^n fingers for bit n.
 dict set sizes dac1.unit        {model nfet_01v8 w 5 l 0.5 nf 16}
-dict set sizes dac1.reference   {model nfet_01v8 w 4.675 l 0.5 nf 4}
+dict set sizes dac1.reference   {model nfet_01v8 w 4.88 l 0.5 nf 5}
 dict set sizes dac1.switch      {model nfet_01v8 w 6 l 0.15}
 dict set sizes dac1.level_shift {model res_high_po_1p41 w 1.41 l 8.5 units 4 dummies 1}
 dict set sizes dac1.capacitor   {side 32 count 1}

@@ -18,8 +18,8 @@ xrep_p1 vrep_p1 ibias_p1 vcas_p vdd vss replica w=5 nf=1 wu=7.5 nfu=1 wf=100 nff
 xrep_p2 vrep_p2 ibias_p2 vcas_p vdd vss replica w=15 nf=3 wu=7.5 nfu=1 wf=100 nff=10 lr=0.15
 
 * trim DACs, 11 pedestal units plus the code into 560 ohm
-* peak-1: 43 uA units, a 0.43 V shift at code 8 puts the gate near 0.31 V
-xdac1 vrep_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac nr=4 wref=18.7
+* peak-1: 33 uA units, a 0.33 V shift at code 8 puts the gate near 0.41 V
+xdac1 vrep_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac nr=4 wref=24.4 nfref=5
 + wunit=80 nfunit=16 wsw=6 ncap=1
 * peak-2: 54 uA units, a 0.52 V shift at code 8 puts the gate near 0.16 V
 xdac2 vrep_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac nr=4 wref=18.6

@@ -35,19 +35,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 3 0 {name=Cpeak2 model=cap_mim_m3_1 W=37
 T {2.9 pF keeps the 300 ohm feed below 2 ns at ss_hot} 150 40 0 0 0.2 0.2 {}
 N 230 0 500 0 {}
 N -100 300 -30 300 {}
-C {coil.sym} 0 300 3 0 {name=Llag L=6.9n}
-T {with the lag node, 90 deg and a gain of 1.2} -60 240 0 0 0.2 0.2 {}
+C {coil.sym} 0 300 3 0 {name=Llag L=5.0n}
+T {tunes the lag node to the gate at mid drive, so g_p1 stays near -90 deg} -60 240 0 0 0.2 0.2 {}
 N 30 300 170 300 {}
 N 100 300 100 330 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 100 360 0 0 {name=Rdamp
-L=2.1
+L=1.54
 model=res_high_po_5p73
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 100 390 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 80 360 0 0 {name=l3 lab=vss}
-T {192 ohm holds the peak-1 phase within 8 deg} -60 420 0 0 0.2 0.2 {}
-T {while its gate capacitance grows with drive} -60 440 0 0 0.2 0.2 {}
+T {80 ohm brings the loaded Q near 1, so the growing gate} -60 420 0 0 0.2 0.2 {}
+T {capacitance moves g_p1 by 16 deg at most} -60 440 0 0 0.2 0.2 {}
+T {two strips, since the end contacts of one give 73 ohm} -60 460 0 0 0.2 0.2 {}
 C {coil.sym} 200 300 3 0 {name=Lpeak1 L=5.17n}
 T {series resonant with Cpeak1, so g_p1 follows the lag node} 150 240 0 0 0.2 0.2 {}
 N 230 300 370 300 {}

@@ -49,7 +49,7 @@ T {to keep the node's time constant near 5 ns} 200 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -180 0 0 {name=Mref
 W=\{wref\}
 L=0.5
-nf=4
+nf=\{nfref\}
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,7 +62,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l4 lab=vss}
-T {reference: wref sets the unit current from the 10 uA of iref} 120 -120 0 0 0.2 0.2 {}
+T {reference: wref sets the unit current from the 10 uA of iref, in the units' finger width} 120 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=Mped[10:0]
 W=\{wunit\}
 L=0.5

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@spiceprefix@name @pinlist @symname nr=@nr wref=@wref wunit=@wunit nfunit=@nfunit wsw=@wsw ncap=@ncap"
-template="name=x1 spiceprefix=X nr=9 wref=16.6 wunit=130 nfunit=26 wsw=10 ncap=2"
+format="@spiceprefix@name @pinlist @symname nr=@nr wref=@wref wunit=@wunit nfunit=@nfunit wsw=@wsw ncap=@ncap nfref=@nfref"
+template="name=x1 spiceprefix=X nr=9 wref=16.6 wunit=130 nfunit=26 wsw=10 ncap=2 nfref=4"
 }
 V {}
 S {}

@@ -209,3 +209,114 @@ means either wider cells, whose gates the first resized attempt could not drive,
 sized for less power (the output saturates near 19.4 dBm at ss_hot against the 17 dBm needed),
 which changes the procedure's sizes, the core and the splitter together. The path is not landed,
 and the product keeps the first cut's driver and splitter.
+
+## Main drain capacitance over its budget
+
+On the extracted core the main's drain carried 341 fF at tt and 353 fF at ss_hot against 350 fF.
+Most of it is the g5v0d10v5's own drain junction and the metal between its drain and source
+fingers. The main's cascode device was narrowed from 640 to 600 um (finger width 9.375 um, the
+replica's cascode likewise), which gives 322 fF at tt and 333 fF at ss_hot, and L1 was retuned
+from 5.001 to 5.083 nH. With linear gate drive (the onset study's deck) the narrower cascode costs
+0.06 dB of output and 0.3 points of efficiency at ss_hot.
+
+## Rail currents that moved between sweeps
+
+Sweeps of the same circuit with 8 and 16 cycles a drive step gave rail currents that differed by
+up to 1% at the same step, and not always in the same direction. Each drain rail's coil carries
+an RF current of about 26 mA into its supply source, and with a 5 ps time step, which does not
+divide the 416.7 ps cycle, a window's average picked up part of it. Averages over single cycles
+repeated every third cycle, when 250 steps span three cycles exactly. The pa and tran benches
+now step 84 times a cycle, and single-cycle averages of the main rail current then agree to
+0.01 mA.
+
+## Cascode voltages sagging under drive
+
+With the gate biases stiff, `make convergence` still moved Psat by 0.11 dB, and Psat at code 8
+crept up by about 0.05 dB for each doubling of the step length. A constant drive at P_rated
+showed the cause: vcas_p fell by 90 mV when the drive came on and took about 200 ns to return,
+and the output rose by 0.3 dB over that time. Each off peak's mid node swings every cycle, and
+its charge is drawn through the cascode devices' gate capacitance from vcas_p and vcas_m, which
+were taps of a 240 uA resistor string with 10.8 pF each, more than a kilohm of source impedance.
+The settle bench now runs to 300 ns and prints cascode_settle_ns (220 ns at tt, 101 mV of dip).
+
+bias_gen now runs its string at 1.44 mA, and vcas_p is held by a native nfet_05v0_nvt source
+follower of 0.6 mA, whose gate comes from a one-tenth copy at the same current density, so that
+the tap tracks over process and temperature. The follower sits behind 104 ohm and 16.3 pF,
+because the tap carries about 0.5 V peak to peak of RF at P_rated, and a follower that saw it
+rectified it and lifted every tap by 0.1 V. More decoupling made it slower (54.6 pF on
+vcas_m gave 18.75 ns against 16.25 ns at tt), because the recovery slowed more than the dip
+shrank, and less made it faster: with 5.4 pF in place of 10.9 pF on vcas_m and vcas_d, ss_hot
+went from 20.0 to 16.25 ns. The cascode voltages now settle within 20 ns at every corner (own row cascode_settle),
+bias_gen draws 2.4 mA at tt and 2.7 mA at ff_cold against its 3 mA, and Psat at code 8 moves by
+0.01 dB between steps of 8 and 32 cycles. A 2% smaller unit current in peak-1's DAC (reference
+18.7 um) then put onset1 at code 8 within 0.05 dB of its target at tt, so the trim no longer
+sits between codes 7 and 8 there.
+
+## Peak-1's phase held by a lower-Q lag node
+
+Peak-1's gate phase moved 17 to 34 deg from its target over the top 20 dB of drive on the
+extracted core. At tt it was already 12 deg late at 20 dB below P_rated, because Llag was tuned
+for about 0.64 pF against a gate of 0.80 pF with its drawn wiring, and it drifted another 16 deg
+as the gate grew to 0.96 pF and its conductance fell from 2.3 to 1.2 mS. In a lossy lag node the
+drift times the damping power is fixed by the swing and the change of capacitance, so a fixed
+MIM at the lag node, retuned to keep peak-1's swing, cut the drift to 3.6 deg either way in a
+model of the arm but needed 4.7 V at drv_out against the 2.9 V that the driver gives at P_rated.
+Llag is now 5.0 nH, tuned for the gate at mid drive, and Rdamp 80 ohm (two strips in parallel,
+because the end contacts of one strip alone give 73 ohm), which brings the loaded Q near 1.
+Peak-1's phase now stays within 10 deg of its target at every corner (own row gate_phase).
+
+Peak-1's swing at P_rated is about 20% lower, which put onset1 at code 8 about 2 dB late, so
+peak-1's DAC units were made 25% smaller (33 uA, a reference of 24.4 um in five fingers of
+4.88 um, near the units' 5 um). Three costs remain: Psat at ff_hot is 0.8 dB lower, the
+splitter loses 3.8 dB beyond the split at tt against 3.3 dB before (from probes inside the
+splitter), and AM-PM at tt is 12 deg against 6 deg, because with peak-1 in phase the output's
+phase leads more as the peaking cells turn on. Lshunt and Cseries move AM-PM by only 1 deg.
+
+## Stress at the rated drive itself
+
+The nfet_01v8 stress row is judged up to P_rated + 3 dB, and the architecture bounds it with a
+driver ceiling just above P_rated. At ff_hot the sweep up to P_rated alone gives 2.30 V, against
+2.41 V up to P_rated + 3 dB, so a ceiling can remove at most 0.11 V. The peaking gates already
+swing about 1.1 V at P_rated, which is what the present cells need (see the onset study), so the
+stress needs smaller swings on wider cells, which the input path cannot drive today.
+
+## Lossy-network Psat with equal currents
+
+The design procedure estimated Psat by driving the lossy network with three equal currents
+scaled until the highest drain reached the swing. The other two drains then stay short of it,
+and the estimate at the slow swing (2.05 V) was 14.5 to 16.1 dBm, against 18.0 dBm from the
+extracted core at ss_hot. The procedure now scales each current until its own drain reaches the
+swing, which is how the cells saturate, and gives 17.8 dBm at the slow swing with nominal
+capacitors, 17.76 dBm with the high capacitors of the slow corners, and 16.89 dBm with low
+capacitors. At 2.6 GHz no drive with the fixed phases brings every drain to the swing, and the
+procedure says so instead of printing a figure.
+
+## Onset study with linear gates
+
+`make onset-study` drives the three gates of the drawn cells from ideal sine sources, in fixed
+ratios and phases, into the real combiner at each corner, and moves each peak's gate bias until
+its onset lands on its target, but not below the DAC sink's 0.105 V, which is the deepest bias
+that the DAC can set. Such gates are perfectly linear, so the study shows what the cells can do
+with any input path. The main swings 0.95 V at P_rated and the cascode voltages are held at 2.5
+and 1.9 V. The record is build/records/onset_study.md.
+
+| Peak-2 | Peak-2 swing | onset2 at tt, ss_hot, ff_hot, ss_cold, ff_cold (dB) | Output at ss_hot |
+|---|---|---|---|
+| 3250 um (present) | 1.02 V | 5.15, 5.06, 6.68, 3.98, 5.55 | 19.3 dBm |
+| 6500 um | 0.66 V | 3.50, 3.50, 4.99, 3.50, 3.50 | 17.2 dBm |
+| 6500 um | 0.60 V | 3.50, 3.50, 4.94, 3.50, 3.34 | 16.4 dBm |
+| 9750 um | 0.57 V | 3.50, 3.50, 4.89, 3.50, 3.14 | 16.3 dBm |
+| 13000 um | 0.52 V | 3.50, 3.50, 4.86, 3.50, 3.06 | 15.9 dBm |
+
+With the present cells even linear gates leave onset2 at 5.1 to 6.7 dB at four corners, because
+the bias that would land it is below 0 V. A wider peak-2 at a smaller swing lands 3.5 dB at four
+corners, but at ff_hot the onset stays at 4.86 to 4.99 dB with the gate at the floor for every
+width from 6.5 to 13 mm. There peak-2 reaches its drain knee before P_rated, so its current at
+P_rated, and the 5% of it that marks the onset, fall with a deeper bias. The floor cannot move,
+because a sink's drain that close to ground is in weak inversion. Meanwhile the smaller swings
+starve peak-2 at ss_hot, where its crest is only a third of its swing above its turn-on: going
+from 6.5 to 13 mm lowers the output from 17.2 to 15.9 dBm, because the current near threshold
+falls faster with the crest than it rises with the width. Within the architecture (one rated
+drive for every corner, gate biases set by a current DAC to ground, nfet_01v8 at L 0.15) no
+width or swing meets onset2 at ff_hot, and the sizes that come closest leave ss_hot at or below
+17.2 dBm with no margin for the input path.
