@@ -26,16 +26,16 @@ First review of the plan
      - A 6 mA main idle keeps the main in class A at 12 dB back-off, so DE there is 12 to 18%
        at ss_hot.
      - Main idle 2 mA at tt and at most 2.6 mA at any corner, peaks below 0.1 mA.
-     - pa de_12db at every corner (met, 22.0% at ss_hot). Own rows main_idle, peak1_idle and
+     - pa de_12db at every corner (met, 22.3% at ss_hot). Own rows main_idle, peak1_idle and
        peak2_idle from the quiescent bench at every corner, all met (the main idles at 1.83 to
-       2.31 mA). The sweep of de_12db against main idle is the recorded run `make idle-sweep`.
+       2.32 mA). The sweep of de_12db against main idle is the recorded run `make idle-sweep`.
    * - DR2
      - serious
      - A constant-gm reference makes the class-C depth drift 14 to 48% with temperature, which
        moves onset2 late at ss_hot and fails function there.
      - Op-amp-free bandgap, level shifts that are V_BG times a ratio of res_high_po, PTAT
        driver bias, peaking replicas near their cells' crest density at onset.
-     - tran (function) at every corner, met with 18.0 dBm at ss_hot. The untrimmed onset errors
+     - tran (function) at every corner, met with 18.5 dBm at ss_hot. The untrimmed onset errors
        are printed at every corner by pa. The bias bench prints each gate bias at codes 0, 8
        and 15 at every corner, which covers -40, 27 and 85 C.
    * - DR3
@@ -44,8 +44,10 @@ First review of the plan
        corners are solved, and Psat falls when onset2 lands late.
      - The procedure solves the lossy network at both capacitor corners, peak-2 carries 1.3
        times its share, P_rated is frozen at ss_hot with 1 dB of overdrive.
-     - The procedure prints Psat and each cell's load at both capacitor corners. pa at ss_cold
-       and ss_hot (Psat 19.6 and 18.0 dBm). Psat against onset2 with trim2 moved two codes
+     - The procedure prints Psat and each cell's load at both capacitor corners, with each
+       current raised until its drain reaches the swing (17.8 dBm at the slow swing, 17.76 dBm
+       with the slow corners' high capacitors). pa at ss_cold and ss_hot (Psat 19.8 and
+       18.0 dBm). Psat against onset2 with trim2 moved two codes
        either side is the recorded run `make onset2-sweep`.
    * - DR4
      - serious
@@ -56,7 +58,7 @@ First review of the plan
      - The bias bench at every corner with own rows sink_headroom_code8 and
        sink_headroom_code15, and the pa bench's largest terminal-pair voltage (own row
        nfet_stress). All three are open: 0.103 V at code 8 at ff_hot, the top codes unusable,
-       and 2.44 V of stress at ff_hot.
+       and 2.50 V of stress at ff_hot, of which 2.40 V is reached by P_rated itself.
    * - DR5
      - serious
      - A binary DAC is linear in volts while the onset moves as 20 log of the depth, so the
@@ -73,7 +75,8 @@ First review of the plan
        12 dB back-off at 2.2 GHz falls to 13.5%.
      - vcas_m near 2.5 V, at most 0.35 pF on node 1, the combiner centred near 2.3 GHz.
      - The drain bench prints each cell's drain capacitance on the extracted core (own row
-       main_drain_cap, 341 fF at tt and 353 fF at ss_hot, open there). The procedure absorbs
+       main_drain_cap, met with 322 fF at tt and 333 fF at ss_hot, since the main's cascode
+       device was narrowed to 600 um). The procedure absorbs
        the extracted drain capacitance into L1 to L3 and prints the passive efficiency from 2.2
        to 2.6 GHz with ideal currents (53% at 12 dB back-off at 2.2 GHz). The model's band row
        is not built.
@@ -82,7 +85,7 @@ First review of the plan
      - Thirteen pa runs of five sweeps at 90 s, and more when extracted, overrun the CI budget.
      - One sweep at code 8 plus one confirming sweep, a non-uniform drive grid, gate feeds below
        2 ns, at most 60 s a sweep at tt, faults on short benches.
-     - Every bench is timed at tt in README.md (about 30 s a pa sweep on the extracted core,
+     - Every bench is timed at tt in README.md (about 33 s a pa sweep on the extracted core,
        whose parallel fingers are merged for simulation). The whole CI is timed in README.md.
    * - DR8
      - minor
@@ -143,7 +146,7 @@ Review of the first cut, and of the plan's revision
      - At P_rated the gates are 3.4 to 3.7 dB (peak-1 4.6 to 5.0 dB) below their small-signal
        lines, the trim runs code2 to 15, and the trim costs 0.9 to 1.2 dB of Psat.
      - Driver and splitter keep each gate within 1 dB of its line at P_rated at every corner.
-     - Own row gate_compression from pa at every corner (2.3 to 3.5 dB, open), with
+     - Own row gate_compression from pa at every corner (2.2 to 3.1 dB, open), with
        psat_code8_dbm printed beside psat_dbm. Two linear input paths were built and neither
        is landed (doc/failures.md): one with resized cells lowered Psat to 14.9 dBm, and one
        for the present cells held the gates within 1.7 dB only 4 dB below the rated drive,
@@ -153,16 +156,19 @@ Review of the first cut, and of the plan's revision
      - Each gbias node is fed through 150 to 180 kohm into about 8 pF, so the peaks' bias sags
        during a sweep and four times longer steps move Psat by 0.28 dB.
      - Gate-bias nodes settle within 5 mV in 20 ns after a drive step.
-     - Own row bias_settle from the settle bench at every corner, met with 9 to 16 ns by cascode
-       replicas with followers and DACs of about 50 uA units into 560 ohm. The run with four
-       times longer steps is `make convergence` (README.md).
+     - Own row bias_settle from the settle bench at every corner, met with 9 to 17 ns by cascode
+       replicas with followers and DACs of 33 and 54 uA units into 560 ohm. The same bench
+       showed the cascode voltages sagging by 0.1 V for 220 ns after a step, which a follower on
+       vcas_p and a stiffer string fixed (own row cascode_settle, met with 10 to 16 ns). The run
+       with four times longer steps, `make convergence`, now keeps every figure within its
+       bound (README.md).
    * - FC3
      - serious
      - Code 8 puts onset1 1.7 to 2.5 dB and onset2 4.7 to 5.2 dB early, and the trim picks codes
        12 to 15 everywhere.
      - Code 8 lands each onset within 1 dB at tt.
-     - Own rows onset1_centred and onset2_centred at tt (-0.2 dB, met, and 4.5 dB, open),
-       code1_range and code2_range at every corner and under mismatch. Peak-1's codes are 6 to 9
+     - Own rows onset1_centred and onset2_centred at tt (-0.03 dB, met, and 4.5 dB, open),
+       code1_range and code2_range at every corner and under mismatch. Peak-1's codes are 7 to 9
        (met), and peak-2 stays at code 15 (open).
    * - FC4
      - serious
@@ -192,26 +198,32 @@ Review of the first cut, and of the plan's revision
        runs short at ss_hot.
      - Peak-2 sized for 0.15 to 0.2 V of crest overdrive at ss_hot at a swing near 0.6 V.
      - psat at ss_hot after trim (18.0 dBm), the sink_headroom rows and the code rows. A 13 mm
-       peak-2 was built with the linear input path and is not landed.
+       peak-2 was built with the linear input path and is not landed. `make onset-study` drives
+       the cells' gates from ideal sources: with the gate at the sink's floor, onset2 at ff_hot
+       stays at 4.9 to 5.0 dB for every peak-2 from 6.5 to 13 mm, and those sizes give 15.9 to
+       17.2 dBm at ss_hot (README.md, doc/failures.md).
    * - RV2
      - serious
      - Linear gates pass 3 dB of overdrive on to the gates, which puts 2.4 to 2.5 V across the
        main's and peak-1's nfet_01v8 at ff_hot.
      - Swing ceilings from the stress rule at ff_hot and P_rated + 3 dB.
-     - nfet_stress at every corner up to P_rated + 3 dB (2.44 V at ff_hot, open).
+     - nfet_stress at every corner up to P_rated + 3 dB (2.50 V at ff_hot, open).
    * - RV3
      - serious
      - Holding each gate's phase by damping alone needs more power than the driver has.
      - Shrink the gates' change of capacitance first, then damp, with the driver sized at
        ss_cold.
-     - Own row gate_phase from pa at every corner (17 to 34 deg, open), and ampm (stretch). A
-       compensating pfet capacitor on g_p2 was tried and fell by at most 10% of its own
-       capacitance over the swing, so it was left out (doc/failures.md).
+     - Own row gate_phase from pa at every corner, met with 6.7 to 8.4 deg after peak-1's lag
+       node was retuned and damped with 80 ohm, and ampm (stretch, 11 to 19 deg, which the
+       damping made worse at tt). A compensating pfet capacitor on g_p2 was tried and fell by
+       at most 10% of its own capacitance over the swing, so it was left out
+       (doc/failures.md).
    * - RV4
      - minor
      - The block currents already sum to 30.2 mA, and stiff bias nodes add more.
      - Iq budget 35 mA at tt with each share named.
-     - iq, iq_mismatch and the own row iq_budget (35 mA at tt), all met.
+     - iq, iq_mismatch and the own row iq_budget (35 mA at tt), all met with 21.4 mA at tt, of
+       which bias_gen now takes 2.4 mA against its 3 mA for the stiffer cascode string.
    * - RV5
      - minor
      - The plan allowed 40 minutes of CI against the specification's 30.

@@ -38,49 +38,50 @@ their reasons, in signoff/pending. The column From names the netlists of each fi
 | kat_z14 | procedure.z14_ohm | ≥ 45.738, ≤ 46.662 | ohm | 46.19 |  |  |  |  | procedure | met |
 | kat_z23 | procedure.z23_ohm | ≥ 28.116, ≤ 28.684 | ohm | 28.38 |  |  |  |  | procedure | met |
 | kat_z34 | procedure.z34_ohm | ≥ 22.869, ≤ 23.331 | ohm | 23.06 |  |  |  |  | procedure | met |
-| function_typical | tran.pout_dbm | ≥ 17 | dBm | 20.52 |  |  |  |  | extracted core, other blocks schematic | met |
-| function | tran.pout_dbm | ≥ 17 | dBm | 20.52 | 19.85 | 18.04 | 22.02 | 20.57 | extracted core, other blocks schematic | met |
-| psat | pa.psat_dbm | ≥ 17 | dBm | 20.33 | 19.6 | 18 | 21.76 | 20.42 | extracted core, other blocks schematic | met |
-| de_peak | pa.de_peak_pct | ≥ 30 | % | 45.02 | 42.8 | 35.78 | 51.41 | 42.94 | extracted core, other blocks schematic | met |
-| de_12db | pa.de_12db_pct | ≥ 18 | % | 29.11 | 26.41 | 21.97 | 33.65 | 29.54 | extracted core, other blocks schematic | met |
-| onset1 | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.412 | 9.635 | 9.529 | 9.616 | 9.37 | extracted core, other blocks schematic | met |
-| onset2 | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 6.597 | 6.149 | 6.526 | 6.881 | 7.478 | extracted core, other blocks schematic | missed, pending |
-| onset1_untrimmed | pa.onset1_error_untrimmed_db | reported | dB | -0.1521 | -0.2921 | -0.5429 | 0.348 | 0.1644 | extracted core, other blocks schematic | reported |
-| onset2_untrimmed | pa.onset2_error_untrimmed_db | reported | dB | 4.473 | 4.812 | 4.164 | 4.996 | 4.672 | extracted core, other blocks schematic | reported |
-| gain | ac.gain_db | ≥ 12 | dB | 21.32 | 21.87 | 18.34 | 24.71 | 21.37 | extracted core, other blocks schematic | met |
-| stability | ac.k_min | ≥ 1 |  | 259.3 | 340.7 | 488.3 | 124 | 178.9 | extracted core, other blocks schematic | met |
-| iq | quiescent.iq_ma | ≤ 45 | mA | 19.69 |  |  |  |  | extracted core, other blocks schematic | met |
-| startup | startup.bias_ratio | ≥ 0.95, ≤ 1.05 |  | 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic | met |
+| function_typical | tran.pout_dbm | ≥ 17 | dBm | 20.61 |  |  |  |  | extracted core, other blocks schematic | met |
+| function | tran.pout_dbm | ≥ 17 | dBm | 20.61 | 20.37 | 18.48 | 21.81 | 19.8 | extracted core, other blocks schematic | met |
+| psat | pa.psat_dbm | ≥ 17 | dBm | 20.26 | 19.76 | 18.02 | 21.56 | 19.61 | extracted core, other blocks schematic | met |
+| de_peak | pa.de_peak_pct | ≥ 30 | % | 45.8 | 47.4 | 39.76 | 48.19 | 37.32 | extracted core, other blocks schematic | met |
+| de_12db | pa.de_12db_pct | ≥ 18 | % | 29.34 | 27.28 | 22.33 | 34.17 | 27.87 | extracted core, other blocks schematic | met |
+| onset1 | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.565 | 9.478 | 9.594 | 9.676 | 9.531 | extracted core, other blocks schematic | met |
+| onset2 | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 6.606 | 5.999 | 6.543 | 6.872 | 7.363 | extracted core, other blocks schematic | missed, pending |
+| onset1_untrimmed | pa.onset1_error_untrimmed_db | reported | dB | -0.02919 | 0.341 | 0.4022 | -0.4478 | -0.08085 | extracted core, other blocks schematic | reported |
+| onset2_untrimmed | pa.onset2_error_untrimmed_db | reported | dB | 4.461 | 4.745 | 4.11 | 4.944 | 4.512 | extracted core, other blocks schematic | reported |
+| gain | ac.gain_db | ≥ 12 | dB | 21.12 | 21.63 | 18.14 | 24.49 | 21.13 | extracted core, other blocks schematic | met |
+| stability | ac.k_min | ≥ 1 |  | 135.6 | 186.1 | 287.9 | 59.59 | 94.09 | extracted core, other blocks schematic | met |
+| iq | quiescent.iq_ma | ≤ 45 | mA | 21.37 |  |  |  |  | extracted core, other blocks schematic | met |
+| startup | startup.bias_ratio | ≥ 0.95, ≤ 1.05 |  | 0.999 | 0.9983 | 0.9978 | 0.9997 | 0.9996 | extracted core, other blocks schematic | met |
 | de_12db_band | model.de_12db_band_pct | ≥ 14 | % |  |  |  |  |  |  | not built, pending |
 | model_agreement | model.de_12db_error_pts | ≤ 3 | pts |  |  |  |  |  |  | not built, pending |
-| onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.418 to 9.708 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
-| onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 5.986 to 6.775 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
-| de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 28.72 to 29.2 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
-| iq_mismatch | quiescent.iq_ma | ≤ 45 | mA | 16.91 to 20.74 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
-| de_12db_stretch | pa.de_12db_pct | ≥ 25 | % | 29.11 | 26.41 | 21.97 | 33.65 | 29.54 | extracted core, other blocks schematic | stretch, missed, pending |
-| ampm | pa.ampm_deg | ≤ 10 | deg | 6.705 | 8.53 | 11.4 | 17.49 | 12.74 | extracted core, other blocks schematic | stretch, missed, pending |
-| main_idle | quiescent.main_idle_ma | ≥ 1.0, ≤ 2.6 | mA | 2.03 | 1.834 | 1.83 | 2.259 | 2.311 | extracted core, other blocks schematic | met |
-| peak1_idle | quiescent.peak1_idle_ma | ≤ 0.1 | mA | 0.0005601 | 4.185e-05 | 0.001619 | 6.818e-05 | 0.003053 | extracted core, other blocks schematic | met |
-| peak2_idle | quiescent.peak2_idle_ma | ≤ 0.1 | mA | 0.0001039 | 3.36e-06 | 0.0004294 | 8.49e-06 | 0.001215 | extracted core, other blocks schematic | met |
-| nfet_stress | pa.nfet_stress_v | ≤ 1.98 | V | 2.208 | 1.989 | 2.034 | 2.413 | 2.439 | extracted core, other blocks schematic | missed, pending |
-| thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 7.03 | 6.59 | 6.21 | 7.775 | 7.394 | extracted core, other blocks schematic | met |
-| sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1609 | 0.2398 | 0.1424 | 0.1742 | 0.1028 | extracted core, other blocks schematic | missed, pending |
-| sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.06647 | 0.1014 | 0.06423 | 0.06914 | 0.05502 | extracted core, other blocks schematic | missed, pending |
-| gate_compression | pa.gate_compression_db | ≤ 1.0 | dB | 2.415 | 3.247 | 3.486 | 2.446 | 2.329 | extracted core, other blocks schematic | missed, pending |
-| gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 27.41 | 34.4 | 34.24 | 17.83 | 17.01 | extracted core, other blocks schematic | missed, pending |
-| onset1_centred | pa.onset1_error_untrimmed_db | ≥ -1, ≤ 1 | dB | -0.1521 |  |  |  |  | extracted core, other blocks schematic | met |
-| onset2_centred | pa.onset2_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 4.473 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
-| code1_range | pa.code1 | ≥ 2, ≤ 13 |  | 8 | 7 | 7 | 9 | 9 | extracted core, other blocks schematic | met |
+| onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.394 to 9.638 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 6.018 to 6.851 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 28.86 to 29.44 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| iq_mismatch | quiescent.iq_ma | ≤ 45 | mA | 18.9 to 23.17 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| de_12db_stretch | pa.de_12db_pct | ≥ 25 | % | 29.34 | 27.28 | 22.33 | 34.17 | 27.87 | extracted core, other blocks schematic | stretch, missed, pending |
+| ampm | pa.ampm_deg | ≤ 10 | deg | 11.32 | 14.81 | 19.14 | 15.39 | 11.53 | extracted core, other blocks schematic | stretch, missed, pending |
+| main_idle | quiescent.main_idle_ma | ≥ 1.0, ≤ 2.6 | mA | 2.033 | 1.836 | 1.832 | 2.264 | 2.315 | extracted core, other blocks schematic | met |
+| peak1_idle | quiescent.peak1_idle_ma | ≤ 0.1 | mA | 0.006521 | 0.001051 | 0.01344 | 0.001393 | 0.02184 | extracted core, other blocks schematic | met |
+| peak2_idle | quiescent.peak2_idle_ma | ≤ 0.1 | mA | 0.0001039 | 3.358e-06 | 0.00043 | 8.49e-06 | 0.001218 | extracted core, other blocks schematic | met |
+| nfet_stress | pa.nfet_stress_v | ≤ 1.98 | V | 2.19 | 1.954 | 2.002 | 2.442 | 2.501 | extracted core, other blocks schematic | missed, pending |
+| thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 6.82 | 6.525 | 6.118 | 7.7 | 7.385 | extracted core, other blocks schematic | met |
+| sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1608 | 0.2399 | 0.1423 | 0.1742 | 0.1027 | extracted core, other blocks schematic | missed, pending |
+| sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.06645 | 0.1014 | 0.0642 | 0.06914 | 0.05497 | extracted core, other blocks schematic | missed, pending |
+| gate_compression | pa.gate_compression_db | ≤ 1.0 | dB | 2.361 | 3.087 | 2.914 | 2.392 | 2.231 | extracted core, other blocks schematic | missed, pending |
+| gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 6.661 | 8.444 | 8.035 | 8.238 | 8.361 | extracted core, other blocks schematic | met, pending |
+| onset1_centred | pa.onset1_error_untrimmed_db | ≥ -1, ≤ 1 | dB | -0.02919 |  |  |  |  | extracted core, other blocks schematic | met |
+| onset2_centred | pa.onset2_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 4.461 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
+| code1_range | pa.code1 | ≥ 2, ≤ 13 |  | 8 | 9 | 9 | 7 | 8 | extracted core, other blocks schematic | met |
 | code2_range | pa.code2 | ≥ 2, ≤ 13 |  | 15 | 15 | 15 | 15 | 15 | extracted core, other blocks schematic | missed, pending |
-| code1_range_mismatch | pa.code1 | ≥ 2, ≤ 13 |  | 6 to 8 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
+| code1_range_mismatch | pa.code1 | ≥ 2, ≤ 13 |  | 7 to 9 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
 | code2_range_mismatch | pa.code2 | ≥ 2, ≤ 13 |  | 15 to 15 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
 | ptat_margin | loop.ptat_pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | 180 | extracted core, other blocks schematic | met |
 | ctat_margin | loop.ctat_pm_deg | ≥ 45 | deg | 180 | 180 | 180 | 180 | 180 | extracted core, other blocks schematic | met |
-| stability_peaks_on | ac_on.k_min_on | ≥ 1 |  | 340.8 | 412.9 | 501.6 | 159.7 | 192.2 | extracted core, other blocks schematic | met |
-| iq_budget | quiescent.iq_ma | ≤ 35 | mA | 19.69 |  |  |  |  | extracted core, other blocks schematic | met |
-| spurs | spectrum.spur_dbc | ≤ -50 | dBc | -57.54 | -57.41 | -58.86 | -58.16 | -58.14 | extracted core, other blocks schematic | met |
-| bias_settle | settle.bias_settle_ns | ≤ 20 | ns | 13.33 | 16.25 | 15 | 10 | 9.583 | extracted core, other blocks schematic | met |
-| main_drain_cap | drain.cd_main_ff | ≤ 350 | fF | 341 | 341.9 | 353.3 | 329.3 | 338.5 | extracted core, other blocks schematic | missed, pending |
+| stability_peaks_on | ac_on.k_min_on | ≥ 1 |  | 143.4 | 185.1 | 288.5 | 68.02 | 102.8 | extracted core, other blocks schematic | met |
+| iq_budget | quiescent.iq_ma | ≤ 35 | mA | 21.37 |  |  |  |  | extracted core, other blocks schematic | met |
+| spurs | spectrum.spur_dbc | ≤ -50 | dBc | -80.61 | -80.04 | -71.84 | -96.63 | -77.87 | extracted core, other blocks schematic | met |
+| bias_settle | settle.bias_settle_ns | ≤ 20 | ns | 12.92 | 17.08 | 15.42 | 10 | 9.167 | extracted core, other blocks schematic | met |
+| cascode_settle | settle.cascode_settle_ns | ≤ 20 | ns | 12.5 | 12.92 | 15.83 | 9.583 | 11.67 | extracted core, other blocks schematic | met |
+| main_drain_cap | drain.cd_main_ff | ≤ 350 | fF | 321.5 | 322.6 | 332.6 | 311.4 | 319.1 | extracted core, other blocks schematic | met |
 <!-- end of results -->
 
 The loop rows print 180 deg when a loop's gain stays below 0 dB at every frequency, so that it
@@ -88,18 +89,24 @@ has no crossover, which is the case for both loops of bias_gen at every corner (
 peaks at -4.3 dB and the Vbe-current loop at -19.4 dB at tt).
 
 The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It was chosen so that
-ss_hot at code 8 runs about 1 dB into saturation, and it is frozen in benches/rated.inc. On the
-extracted core ss_hot at code 8 gives 17.37 dBm at -2 dBm, 18.04 dBm at 0 dBm and 18.37 dBm at
-+3 dBm of drive (tran bench), so 3 dB more drive adds only 0.33 dB at P_rated, and the rule still
-gives 0 dBm.
+ss_hot at code 8 runs about 1 dB into saturation, and it is frozen in benches/rated.inc. With the
+stiff cascode voltages and the damped peak-1 arm, ss_hot at code 8 gives 17.62 dBm at -2 dBm,
+18.48 dBm at 0 dBm and 18.86 dBm at +3 dBm of drive (tran bench, extracted core), so 3 dB more
+drive adds only 0.38 dB at P_rated, and the rule still gives 0 dBm.
 
-Each peaking gate bias is now stiff. A cascode replica copies its cell's drain voltage, a
-follower from vdd carries the DAC's current, and each DAC sinks 11 + code units of about 50 uA
-through a level shift of 560 ohm, so the gate biases settle within 16 ns of a drive step. The trim
-picks codes 7 to 9 for peak-1, and code 8 lands onset1 within 0.2 dB of its target at tt. Peak-2
-still runs to code 15 at every corner, and onset2 stays 6.1 to 7.5 dB below P_rated, because the
-gates are 2.3 to 3.5 dB into compression at P_rated. doc/failures.md records the linear input path
-and resized cells that were built to fix this and why they are not in the product yet.
+Every bias that the cells see is stiff at envelope rates. A cascode replica copies each cell's
+drain voltage, a follower from vdd carries the DAC's current, and each DAC sinks 11 + code units
+through a level shift of 560 ohm, so the gate biases settle within 20 ns of a drive step. The
+cascode voltages come from a 1.44 mA string, with vcas_p held by a native source follower, and
+settle as fast, so a sweep with four times longer steps gives the same figures (Sweep
+convergence below). Peak-1's lag node is damped so that its gate stays within 10 deg of its
+phase target, and the trim picks codes near 8 for peak-1 at every corner.
+
+Peak-2 still runs to code 15 at every corner, and onset2 stays 6 to 7.5 dB below P_rated. The
+onset study below drives the cells' gates from ideal sources and shows that at ff_hot onset2
+stays outside its window for every peak-2 from 3.25 to 13 mm with its gate at the DAC sink's
+floor, and that the sizes that land the other corners leave ss_hot at 17.2 dBm or less.
+doc/failures.md records that study and the four input paths and cell sizes tried before it.
 
 ## Ports
 
@@ -155,7 +162,7 @@ dummy at each end. Every port is labelled on metal in the top cell.
 The picture is written by layout/png.py (`make doc/core_layout.png`), which is Python because
 KLayout, which draws it, has no Tcl binding. signoff/core.toml checks the core alone: zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its area
-(81967 um2 against 120000 um2).
+(81776 um2 against 120000 um2).
 
 signoff's extraction keeps every finger as a device of its own, which makes a pa sweep take
 about 30 minutes. `make layout` therefore also runs `signoff extract` and layout/merge.tcl,
@@ -170,28 +177,29 @@ the schematic before every run.
 |---|---|---|
 | procedure | Known answer of the design procedure | 1.2 s |
 | tran | kowhai_pa at P_rated, code 8, 12.5 ns | 38 s |
-| pa | A sweep at code 8, the trim from the three rail currents, a confirming sweep and, when an onset is outside its window, one corrective sweep (25 drive steps each) | 77 s (about 25 s a sweep) |
+| pa | A sweep at code 8, the trim from the three rail currents, a confirming sweep and, when an onset is outside its window, one corrective sweep (25 drive steps each, 84 time steps a cycle) | 103 s (about 33 s a sweep) |
 | ac | S-parameters at the quiescent point, K from 0.1 to 10 GHz | 29 s |
 | ac_on | The same with both peaking gates held at 0.7 V through 10 uH | 30 s |
 | spectrum | 96 cycles at P_rated after 20 ns, largest non-harmonic line up to 12.5 GHz | 47 s |
 | quiescent | Idle currents from a 200 ns transient | 32 s |
 | startup | Main idle after a 1 us supply ramp from 0 V against a copy with the reference forced on | 32 s |
 | bias | Peaking gate biases at codes 0, 8 and 15 | 27 s |
-| settle | Peaking gate biases after a step of drive from none to P_rated | 64 s |
+| settle | Peaking gate biases and cascode voltages over 280 ns after a step of drive from none to P_rated | 122 s |
 | loop | bias_gen's PTAT and Vbe-current loops, each broken at a mirror gate | 27 s |
 | drain | Each cell's drain capacitance at rest | 24 s |
 | density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
 
 The times are wall-clock times of `signoff sim` at tt on one thread, taken while other runs
-shared the machine. Each run that simulates the core first spends 20 to 30 s matching its merged
+shared the machine (pa and settle were timed again after their last change). Each run that simulates the core first spends 20 to 30 s matching its merged
 extraction against the schematic, so ac, for example, takes under 3 s with `--schematic`. The
 whole of `.ci/run` on a fresh clone took 396 s on 8 cores, of which `make signoff` took 346 s.
 
 ## Recorded runs
 
-These runs are too long for CI. Each is a make target that runs the pa bench through
-`signoff sim` and writes its table to build/records/. The tables below are from the runs on the
-design as it is now, with the core extracted.
+These runs are too long for CI. Each is a make target that writes its table to build/records/.
+All but the onset study run the pa bench through `signoff sim`, and the crossed corners run the
+short benches. The tables below are from the runs on the design as it is now, with the core
+extracted.
 
 ### Onset against code
 
@@ -201,15 +209,15 @@ of code 8, and the largest step below and above code 4.
 
 | Corner | Onset | Code 0 | Code 4 | Code 8 | Code 12 | Code 15 | Earlier than code 8 | Later than code 8 | Step, codes 0 to 4 | Step, codes 4 to 15 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | onset1 (dB) | 13.12 | 10.81 | 9.21 | 8.03 | 7.08 | 3.91 | 2.13 | 0.65 | 0.46 |
-| ss_cold | onset2 (dB) | 11.97 | 9.95 | 8.31 | 6.93 | 6.23 | 3.66 | 2.08 | 0.59 | 0.46 |
-| ff_hot | onset1 (dB) | 13.39 | 11.37 | 9.66 | 8.36 | 7.76 | 3.72 | 1.90 | 0.56 | 0.46 |
-| ff_hot | onset2 (dB) | 11.54 | 9.49 | 8.17 | 7.69 | 7.51 | 3.37 | 0.66 | 0.61 | 0.40 |
+| ss_cold | onset1 (dB) | 13.70 | 11.60 | 9.84 | 8.45 | 7.62 | 3.86 | 2.22 | 0.69 | 0.52 |
+| ss_cold | onset2 (dB) | 11.93 | 9.90 | 8.24 | 6.89 | 6.15 | 3.68 | 2.10 | 0.57 | 0.45 |
+| ff_hot | onset1 (dB) | 12.80 | 10.99 | 9.42 | 8.05 | 7.21 | 3.38 | 2.21 | 0.50 | 0.40 |
+| ff_hot | onset2 (dB) | 11.48 | 9.35 | 8.01 | 7.54 | 7.33 | 3.47 | 0.68 | 0.64 | 0.42 |
 
 Every step meets its budget (1 dB below code 4, 0.6 dB above) and every earlier span meets its
-2.5 dB. At ss_cold both later spans meet their 2 dB, but at ff_hot peak-1's reaches only 1.90 dB
-and peak-2's 0.66 dB, because both gate biases fall into the DAC sink's headroom at the top codes
-there. Peak-1's trimmed codes (7 to 9) still leave it range either way.
+2.5 dB. Every later span meets its 2 dB except peak-2's at ff_hot, 0.68 dB, because its gate bias
+falls into the DAC sink's headroom at the top codes there. Peak-1's smaller DAC units now leave
+it 2.21 dB of later span at ff_hot, against 1.90 dB before.
 
 ### Drain efficiency against the main's bias
 
@@ -220,16 +228,16 @@ idle.
 
 | Added replica current (uA) | Main current at P_rated - 20 dB (mA) | DE at 12 dB back-off (%) | Psat (dBm) |
 |---|---|---|---|
-| -20 | 1.49 | 22.4 | 18.04 |
-| 0 | 2.94 | 22.3 | 18.16 |
-| 20 | 4.19 | 21.8 | 18.22 |
-| 40 | 5.31 | 20.8 | 18.26 |
-| 60 | 6.34 | 19.8 | 18.29 |
-| 80 | 7.31 | 18.6 | 18.32 |
-| 100 | 8.25 | 17.4 | 18.34 |
+| -20 | 1.46 | 23.5 | 18.42 |
+| 0 | 2.88 | 23.3 | 18.55 |
+| 20 | 4.10 | 22.8 | 18.62 |
+| 40 | 5.21 | 22.0 | 18.67 |
+| 60 | 6.24 | 21.0 | 18.70 |
+| 80 | 7.22 | 19.9 | 18.73 |
+| 100 | 8.15 | 18.7 | 18.76 |
 
 DE at 12 dB back-off falls by about 1 point for each mA of main current above 3 mA, and the
-specification's 18% is lost near 7.5 mA at the weakest corner.
+specification's 18% would be lost near 8.7 mA at the weakest corner.
 
 ### Psat against onset2
 
@@ -239,27 +247,46 @@ can be run.
 
 | Corner | Codes | onset2 (dB) | Psat (dBm) | DE at 12 dB back-off (%) |
 |---|---|---|---|---|
-| tt | 8, 13 | 6.79 | 20.38 | 29.2 |
-| tt | 8, 15 | 6.60 | 20.33 | 29.1 |
-| ss_hot | 7, 13 | 6.67 | 18.04 | 22.1 |
-| ss_hot | 7, 15 | 6.53 | 18.00 | 22.0 |
+| tt | 8, 13 | 6.79 | 20.33 | 29.5 |
+| tt | 8, 15 | 6.61 | 20.26 | 29.3 |
+| ss_hot | 9, 13 | 6.68 | 18.11 | 22.5 |
+| ss_hot | 9, 15 | 6.54 | 18.02 | 22.3 |
 
 ### Sweep convergence
 
 `make convergence` runs pa at tt twice, with the CI's steps of 8 cycles and with steps of 32.
-Four figures lie outside their bounds, though by less than before. The gate biases now settle
-within 16 ns, against 63 to 81 ns before, and the Psat difference fell from 0.30 to 0.11 dB. The
-3.3 ns steps are still shorter than that settling, and with the longer steps the trim picked
-code 7 for peak-1 against code 8, which moves onset1 by 0.26 dB.
+Every figure lies within its bound. Before the cascode voltages were made stiff, Psat moved by
+0.11 dB and the trim picked another code for peak-1 with the longer steps (doc/failures.md).
 
 | Figure | CI sweep | Steps of 32 cycles | Difference | Bound |
 |---|---|---|---|---|
-| Psat (dBm) | 20.33 | 20.44 | +0.11 | 0.1 |
-| Peak DE (%) | 45.02 | 45.58 | +0.56 | 0.5 |
-| DE at 12 dB back-off (%) | 29.11 | 28.91 | -0.20 | 0.5 |
-| onset1 (dB) | 9.41 | 9.67 | +0.26 | 0.2 |
-| onset2 (dB) | 6.60 | 6.67 | +0.07 | 0.2 |
-| Trimmed codes | 8, 15 | 7, 15 | | |
+| Psat (dBm) | 20.26 | 20.28 | +0.01 | 0.1 |
+| Peak DE (%) | 45.80 | 45.84 | +0.04 | 0.5 |
+| DE at 12 dB back-off (%) | 29.34 | 28.95 | -0.40 | 0.5 |
+| onset1 (dB) | 9.57 | 9.41 | -0.16 | 0.2 |
+| onset2 (dB) | 6.61 | 6.68 | +0.07 | 0.2 |
+| Trimmed codes | 8, 15 | 8, 15 | | |
+
+### Onset study
+
+`make onset-study` drives the gates of the drawn cells from ideal sine sources in fixed ratios
+and phases, into the real combiner, and moves each peak's gate bias until its onset lands on its
+target, but not below the DAC sink's 0.105 V. It shows what the cells could do behind a
+perfectly linear input path. The main swings 0.95 V at P_rated, and wider peak-2 devices are
+given smaller swings. The table gives onset2 at the bias that the trim could set, and the
+output at ss_hot.
+
+| Peak-2 | Peak-2 swing | tt | ss_hot | ff_hot | ss_cold | ff_cold | Output at ss_hot |
+|---|---|---|---|---|---|---|---|
+| 3250 um (present) | 1.02 V | 5.15 dB | 5.06 dB | 6.68 dB | 3.98 dB | 5.55 dB | 19.3 dBm |
+| 6500 um | 0.66 V | 3.50 dB | 3.50 dB | 4.99 dB | 3.50 dB | 3.50 dB | 17.2 dBm |
+| 6500 um | 0.60 V | 3.50 dB | 3.50 dB | 4.94 dB | 3.50 dB | 3.34 dB | 16.4 dBm |
+| 9750 um | 0.57 V | 3.50 dB | 3.50 dB | 4.89 dB | 3.50 dB | 3.14 dB | 16.3 dBm |
+| 13000 um | 0.52 V | 3.50 dB | 3.50 dB | 4.86 dB | 3.50 dB | 3.06 dB | 15.9 dBm |
+
+At ff_hot onset2 stays outside its 2.5 to 4.5 dB window for every size, because peak-2 reaches
+its drain knee before P_rated there, and the sizes that land the other corners give at most
+17.2 dBm at ss_hot. doc/failures.md gives the reasoning, and signoff/pending holds onset2 with it.
 
 ### Crossed corners
 
@@ -315,7 +342,7 @@ A missing or garbled capture stops the trim with an error.
 | layout/ | core.tcl (the core in Magic), merge.tcl (merged extraction) and png.py (layout picture) |
 | design/ | The design procedure |
 | trim/ | The production trim |
-| benches/ | ngspice decks, the Tcl of the pa and loop benches, records.tcl for the recorded runs and crossed.tcl for the crossed corners, which share the parallel runner in runs.tcl |
+| benches/ | ngspice decks, the Tcl of the pa and loop benches, records.tcl for the recorded runs, onset_study.tcl for the onset study and crossed.tcl for the crossed corners, which share the parallel runner in runs.tcl |
 | signoff/ | kowhai.toml, core.toml, the copy of the locked limits, and pending |
 | tests/ | Own tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design_review.rst, failures.md, results.tcl and the layout picture |

@@ -275,8 +275,9 @@ phase leads more as the peaking cells turn on. Lshunt and Cseries move AM-PM by 
 ## Stress at the rated drive itself
 
 The nfet_01v8 stress row is judged up to P_rated + 3 dB, and the architecture bounds it with a
-driver ceiling just above P_rated. At ff_hot the sweep up to P_rated alone gives 2.30 V, against
-2.41 V up to P_rated + 3 dB, so a ceiling can remove at most 0.11 V. The peaking gates already
+driver ceiling just above P_rated. The trimmed ff_hot sweep of the pa bench, cut at the end of
+its P_rated step, gives 2.40 V, against 2.50 V up to P_rated + 3 dB, so a ceiling can remove at
+most 0.1 V. The peaking gates already
 swing about 1.1 V at P_rated, which is what the present cells need (see the onset study), so the
 stress needs smaller swings on wider cells, which the input path cannot drive today.
 
