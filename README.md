@@ -296,27 +296,28 @@ corner, and the skewed sf and fs corners, each with nominal passives (benches/cr
 the configuration into build/crossed/). In the table, high and low name the resistor and
 capacitor corner. The table gives the figures that have rows.
 
-| Corner | bias_ratio | Iq (mA) | Main idle (mA) | Peak-2 bias, code 8 (V) | Peak-2 bias, code 15 (V) | PTAT loop peak (dB) | Gain (dB) | K | Bias settling (ns) | Function (dBm) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 3.6 V, -40 C, high | 1.00 | 15.4 | 1.86 | 0.238 | 0.099 | -4.5 | 22.3 | 320 | 17.5 | 21.25 |
-| ss, 3.6 V, -40 C, low | 1.00 | 20.0 | 2.46 | 0.248 | 0.107 | -4.2 | 23.8 | 206 | 11.3 | 21.43 |
-| ff, 3.0 V, 85 C, low | 1.00 | 24.6 | 2.28 | 0.105 | 0.056 | -4.1 | 20.9 | 193 | 9.2 | 18.73 |
-| ff, 3.0 V, 85 C, high | 1.00 | 19.0 | 1.71 | 0.093 | 0.050 | -4.3 | 19.2 | 318 | 12.9 | 18.51 |
-| ss, 3.0 V, -40 C, low | 1.00 | 19.6 | 2.44 | 0.251 | 0.110 | -4.2 | 23.4 | 220 | 10.8 | 19.93 |
-| ss, 3.0 V, 85 C, low | 1.00 | 25.5 | 2.43 | 0.157 | 0.071 | -4.0 | 20.0 | 303 | 10.0 | 17.92 |
-| ff, 3.6 V, -40 C, high | 1.00 | 14.7 | 1.69 | 0.165 | 0.064 | -4.5 | 23.3 | 195 | 15.8 | 21.91 |
-| ff, 3.6 V, 85 C, high | 1.00 | 19.3 | 1.73 | 0.092 | 0.049 | -4.3 | 19.7 | 298 | 13.8 | 20.18 |
-| sf, 3.0 V, 85 C | 1.00 | 21.1 | 1.92 | 0.102 | 0.054 | -4.2 | 19.5 | 265 | 11.3 | 19.43 |
-| sf, 3.6 V, -40 C | 1.00 | 16.2 | 1.89 | 0.183 | 0.071 | -4.4 | 23.0 | 59 | 13.8 | 22.40 |
-| fs, 3.0 V, 85 C | 1.00 | 22.2 | 2.11 | 0.153 | 0.068 | -4.2 | 19.3 | 382 | 12.9 | 18.18 |
-| fs, 3.6 V, -40 C | 1.00 | 17.5 | 2.15 | 0.244 | 0.106 | -4.4 | 23.4 | 235 | 14.2 | 21.42 |
+| Corner | bias_ratio | Iq (mA) | Main idle (mA) | Peak-2 bias, code 8 (V) | Peak-2 bias, code 15 (V) | PTAT loop peak (dB) | Gain (dB) | K | Bias settling (ns) | Cascode settling (ns) | Function (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 3.6 V, -40 C, high | 1.00 | 16.9 | 1.86 | 0.237 | 0.099 | -4.5 | 22.0 | 169 | 17.5 | 13.3 | 21.87 |
+| ss, 3.6 V, -40 C, low | 1.00 | 22.0 | 2.47 | 0.248 | 0.107 | -4.2 | 23.6 | 89 | 11.2 | 9.2 | 21.14 |
+| ff, 3.0 V, 85 C, low | 1.00 | 26.5 | 2.28 | 0.104 | 0.056 | -4.1 | 20.7 | 107 | 9.2 | 11.2 | 17.58 |
+| ff, 3.0 V, 85 C, high | 1.00 | 20.4 | 1.71 | 0.093 | 0.050 | -4.3 | 18.9 | 199 | 12.5 | 16.2 | 18.95 |
+| ss, 3.0 V, -40 C, low | 1.00 | 21.6 | 2.44 | 0.251 | 0.110 | -4.2 | 23.2 | 100 | 11.2 | 9.2 | 19.57 |
+| ss, 3.0 V, 85 C, low | 1.00 | 27.4 | 2.44 | 0.157 | 0.071 | -4.0 | 19.8 | 154 | 10.4 | 10.8 | 16.97 |
+| ff, 3.6 V, -40 C, high | 1.00 | 16.2 | 1.70 | 0.165 | 0.064 | -4.5 | 23.0 | 111 | 15.8 | 13.8 | 22.48 |
+| ff, 3.6 V, 85 C, high | 1.00 | 20.8 | 1.74 | 0.091 | 0.049 | -4.3 | 19.4 | 180 | 13.3 | 17.1 | 20.78 |
+| sf, 3.0 V, 85 C | 1.00 | 22.8 | 1.92 | 0.102 | 0.054 | -4.2 | 19.3 | 153 | 11.2 | 14.2 | 19.23 |
+| sf, 3.6 V, -40 C | 1.00 | 18.0 | 1.89 | 0.182 | 0.071 | -4.4 | 22.8 | 90 | 13.8 | 11.7 | 22.56 |
+| fs, 3.0 V, 85 C | 1.00 | 23.8 | 2.11 | 0.153 | 0.068 | -4.2 | 19.1 | 198 | 12.9 | 12.9 | 18.06 |
+| fs, 3.6 V, -40 C | 1.00 | 19.2 | 2.15 | 0.244 | 0.106 | -4.4 | 23.1 | 117 | 13.8 | 10.8 | 21.70 |
 
-Neither bias_gen loop reaches 0 dB at any crossing, and the peaking cells idle below
-3.2 uA. Every row holds at every crossing except the sink headroom. Peak-2's gate bias at code 8
-falls below 0.105 V at the four fast or skewed hot corners, and at code 15 at nine of the twelve,
-as the own rows show at ff_hot. The first run of the crossings, before the splitter was centred
-between the MIM corners, gave 16.19 dBm in the function bench at ss, 3.0 V, 85 C with low
-passives (doc/failures.md).
+Neither bias_gen loop reaches 0 dB at any crossing, and the peaking cells idle below 23 uA. Two
+rows miss at some crossings. Peak-2's gate bias at code 8 falls below 0.105 V at the four fast or
+skewed hot corners, and at code 15 at nine of the twelve, as the own rows show at ff_hot. The
+function bench gives 16.97 dBm at ss, 3.0 V, 85 C with low passives, 0.03 dB short of 17 dBm.
+It gave 17.92 dBm there before peak-1's lag node was damped with 80 ohm, which lowers peak-1's
+drive most where the cells are weak and the MIM capacitors low. Both stand in signoff/pending
+under crossed_corners.
 
 ## Production trim
 

@@ -270,7 +270,10 @@ peak-1's DAC units were made 25% smaller (33 uA, a reference of 24.4 um in five 
 4.88 um, near the units' 5 um). Three costs remain: Psat at ff_hot is 0.8 dB lower, the
 splitter loses 3.8 dB beyond the split at tt against 3.3 dB before (from probes inside the
 splitter), and AM-PM at tt is 12 deg against 6 deg, because with peak-1 in phase the output's
-phase leads more as the peaking cells turn on. Lshunt and Cseries move AM-PM by only 1 deg.
+phase leads more as the peaking cells turn on. Lshunt and Cseries move AM-PM by only 1 deg. At the crossing of slow devices at 3.0 V and 85 C with low
+passives, the function bench fell from 17.92 to 16.97 dBm, because the damped arm lowers
+peak-1's drive most where the cells are weak and the MIM capacitors low, and that crossing is
+listed under crossed_corners in signoff/pending.
 
 ## Stress at the rated drive itself
 
