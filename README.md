@@ -67,7 +67,7 @@ their reasons, in signoff/pending. The column From names the netlists of each fi
 | sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1608 | 0.2399 | 0.1423 | 0.1742 | 0.1027 | extracted core, other blocks schematic | missed, pending |
 | sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.06645 | 0.1014 | 0.0642 | 0.06914 | 0.05497 | extracted core, other blocks schematic | missed, pending |
 | gate_compression | pa.gate_compression_db | ≤ 1.0 | dB | 2.361 | 3.087 | 2.914 | 2.392 | 2.231 | extracted core, other blocks schematic | missed, pending |
-| gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 6.661 | 8.444 | 8.035 | 8.238 | 8.361 | extracted core, other blocks schematic | met, pending |
+| gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 6.661 | 8.444 | 8.035 | 8.238 | 8.361 | extracted core, other blocks schematic | met |
 | onset1_centred | pa.onset1_error_untrimmed_db | ≥ -1, ≤ 1 | dB | -0.02919 |  |  |  |  | extracted core, other blocks schematic | met |
 | onset2_centred | pa.onset2_error_untrimmed_db | ≥ -1, ≤ 1 | dB | 4.461 |  |  |  |  | extracted core, other blocks schematic | missed, pending |
 | code1_range | pa.code1 | ≥ 2, ≤ 13 |  | 8 | 9 | 9 | 7 | 8 | extracted core, other blocks schematic | met |
@@ -192,7 +192,7 @@ the schematic before every run.
 The times are wall-clock times of `signoff sim` at tt on one thread, taken while other runs
 shared the machine (pa and settle were timed again after their last change). Each run that simulates the core first spends 20 to 30 s matching its merged
 extraction against the schematic, so ac, for example, takes under 3 s with `--schematic`. The
-whole of `.ci/run` on a fresh clone took 396 s on 8 cores, of which `make signoff` took 346 s.
+whole of `.ci/run` on a fresh clone took 447 s on 8 cores, of which `make signoff` took 400 s.
 
 ## Recorded runs
 
