@@ -216,24 +216,26 @@ On the extracted core the main's drain carried 341 fF at tt and 353 fF at ss_hot
 Most of it is the g5v0d10v5's own drain junction and the metal between its drain and source
 fingers. The main's cascode device was narrowed from 640 to 600 um (finger width 9.375 um, the
 replica's cascode likewise), which gives 322 fF at tt and 333 fF at ss_hot, and L1 was retuned
-from 5.001 to 5.083 nH. With linear gate drive (the onset study's deck) the narrower cascode costs
-0.06 dB of output and 0.3 points of efficiency at ss_hot.
+from 5.001 to 5.083 nH. In an exploration deck with ideal gate sources (the one that the onset
+study grew from, not kept) the narrower cascode cost 0.06 dB of output and 0.3 points of
+efficiency at ss_hot.
 
 ## Rail currents that moved between sweeps
 
 Sweeps of the same circuit with 8 and 16 cycles a drive step gave rail currents that differed by
 up to 1% at the same step, and not always in the same direction. Each drain rail's coil carries
 an RF current of about 26 mA into its supply source, and with a 5 ps time step, which does not
-divide the 416.7 ps cycle, a window's average picked up part of it. Averages over single cycles
-repeated every third cycle, when 250 steps span three cycles exactly. The pa and tran benches
+divide the 416.7 ps cycle, a window's average picked up part of it. In a copy of the pa deck held
+at P_rated (not kept), averages over single cycles repeated every third cycle, when 250 steps
+span three cycles exactly. The pa and tran benches
 now step 84 times a cycle, and single-cycle averages of the main rail current then agree to
 0.01 mA.
 
 ## Cascode voltages sagging under drive
 
 With the gate biases stiff, `make convergence` still moved Psat by 0.11 dB, and Psat at code 8
-crept up by about 0.05 dB for each doubling of the step length. A constant drive at P_rated
-showed the cause: vcas_p fell by 90 mV when the drive came on and took about 200 ns to return,
+crept up by about 0.05 dB for each doubling of the step length. A copy of the pa deck held at
+P_rated for 200 ns (not kept) showed the cause: vcas_p fell by 90 mV when the drive came on and took about 200 ns to return,
 and the output rose by 0.3 dB over that time. Each off peak's mid node swings every cycle, and
 its charge is drawn through the cascode devices' gate capacitance from vcas_p and vcas_m, which
 were taps of a 240 uA resistor string with 10.8 pF each, more than a kilohm of source impedance.
