@@ -265,7 +265,9 @@ MIM at the lag node, retuned to keep peak-1's swing, cut the drift to 3.6 deg ei
 model of the arm but needed 4.7 V at drv_out against the 2.9 V that the driver gives at P_rated.
 Llag is now 5.0 nH, tuned for the gate at mid drive, and Rdamp 80 ohm (two strips in parallel,
 because the end contacts of one strip alone give 73 ohm), which brings the loaded Q near 1.
-Peak-1's phase now stays within 10 deg of its target at every corner (own row gate_phase).
+Peak-1's phase now stays within 10 deg of its target at every corner (own row gate_phase). The
+figures before this sentence come from probe runs and a small-signal model of the arm made while
+it was retuned, which are not kept.
 
 Peak-1's swing at P_rated is about 20% lower, which put onset1 at code 8 about 2 dB late, so
 peak-1's DAC units were made 25% smaller (33 uA, a reference of 24.4 um in five fingers of
