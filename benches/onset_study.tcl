@@ -9,7 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches runs.tcl]
 source [file join $root trim trim.tcl]
 set folder [file join $root build records onset_study]
-set parallel 4
+set parallel 8
 set frequency 2.4e9
 set step_db 0.5
 set steps 33
@@ -181,6 +181,39 @@ proc read_run {text} {
     return [list $rows $pout]
 }
 
+# Run one deck for every case and corner, and read each one's steps
+# A bias2 given here replaces every run's own peak-2 bias.
+proc run_round {state suffix {bias2 ""}} {
+    global corners cells parallel
+    set jobs {}
+    dict for {key run} $state {
+        set tag [string map {/ _} $key]_$suffix
+        set gate2 [expr {$bias2 eq "" ? [dict get $run bias2] : $bias2}]
+        deck $tag.sp [dict get $corners [dict get $run corner]] $cells [dict get $run case] \
+            [dict get $run bias1] $gate2
+        lappend jobs [list $key [list ngspice -b $tag.sp]]
+    }
+    set done [runs::run_all $jobs $parallel say]
+    set results {}
+    dict for {key run} $state {
+        set result [dict get $done $key]
+        if {[dict get $result status] != 0} {
+            error "ngspice failed on $key in round $suffix"
+        }
+        dict set results $key [read_run [dict get $result text]]
+    }
+    return $results
+}
+
+# Onset back-off of one peak, or none when its rail carries under 1 mA at P_rated
+proc backoff_of {rows column} {
+    if {[lindex $rows end $column] < 1.0} {
+        return none
+    }
+    set onset [trim::onset $rows $column 0.0]
+    expr {$onset eq "" ? "none" : -$onset}
+}
+
 # Run every case at every corner, moving each peak's bias onto its onset target
 set corners [read_corners [file join $root signoff kowhai.limits.toml]]
 set cells [read_cells [file join $root spice kowhai_core.spice]]
@@ -194,40 +227,24 @@ close $handle
 set state {}
 foreach {name case} $cases {
     foreach corner $corner_names {
-        dict set state $name/$corner [dict create case $case corner $corner bias1 0.33 bias2 0.0 history1 {} history2 {} \
+        dict set state $name/$corner [dict create case $case corner $corner bias1 0.33 bias2 0.0 \
             low1 -0.6 high1 0.6 low2 -0.6 high2 0.6 runs1 {} runs2 {}]
     }
 }
 for {set round 1} {$round <= $rounds} {incr round} {
     say "round $round of $rounds"
-    set jobs {}
+    set results [run_round $state $round]
     dict for {key run} $state {
-        set tag [string map {/ _} $key]_$round
-        deck $tag.sp [dict get $corners [dict get $run corner]] $cells [dict get $run case] \
-            [dict get $run bias1] [dict get $run bias2]
-        lappend jobs [list $key [list ngspice -b $tag.sp]]
-    }
-    set done [runs::run_all $jobs $parallel say]
-    dict for {key run} $state {
-        set result [dict get $done $key]
-        if {[dict get $result status] != 0} {
-            error "ngspice failed on $key in round $round"
-        }
-        lassign [read_run [dict get $result text]] rows pout
-        set case [dict get $run case]
-        foreach peak {1 2} column {2 3} target [list 9.5 [dict get $case target2]] {
+        lassign [dict get $results $key] rows pout
+        foreach peak {1 2} column {2 3} target [list 9.5 [dict get $run case target2]] {
             set rated [lindex $rows end $column]
-            set backoff 0.0
-            if {$rated >= 1.0} {
-                set onset [trim::onset $rows $column 0.0]
-                set backoff [expr {$onset eq "" ? 0.0 : -$onset}]
-            }
+            set backoff [backoff_of $rows $column]
             set bias [dict get $run bias$peak]
-            dict lappend run history$peak $bias $backoff
             dict lappend run runs$peak [list $bias $backoff $rated $pout]
 
             # Bracket the bias: a dead peak or an onset short of its target means too deep
-            if {$rated < 1.0 || $backoff < $target} {
+            set live [expr {$backoff ne "none"}]
+            if {!$live || $backoff < $target} {
                 dict set run low$peak $bias
             } else {
                 dict set run high$peak $bias
@@ -235,55 +252,32 @@ for {set round 1} {$round <= $rounds} {incr round} {
             set low [dict get $run low$peak]
             set high [dict get $run high$peak]
 
-            # Secant on the last two live points when it stays inside the bracket, else halve it
+            # Secant on the last two runs when both are live and it stays inside the bracket,
+            # 70 mV a dB from the first run, else halve the bracket
             set next [expr {($low + $high) / 2.0}]
-            set history [dict get $run history$peak]
-            if {[llength $history] >= 4 && $rated >= 1.0} {
-                lassign [lrange $history end-3 end] bias_a backoff_a bias_b backoff_b
-                if {abs($backoff_b - $backoff_a) > 1e-3} {
-                    set guess [expr {$bias_b + ($bias_b - $bias_a) / ($backoff_b - $backoff_a) * ($target - $backoff_b)}]
-                    if {$guess > $low && $guess < $high} {
-                        set next $guess
-                    }
-                }
-            } elseif {[llength $history] == 2 && $rated >= 1.0} {
+            set previous [lindex [dict get $run runs$peak] end-1]
+            set guess ""
+            if {$live && [llength [dict get $run runs$peak]] == 1} {
                 set guess [expr {$bias + 0.07 * ($target - $backoff)}]
-                if {$guess > $low && $guess < $high} {
-                    set next $guess
-                }
+            } elseif {$live && [lindex $previous 1] ne "none" && abs($backoff - [lindex $previous 1]) > 1e-3} {
+                lassign $previous bias_a backoff_a
+                set guess [expr {$bias + ($bias - $bias_a) / ($backoff - $backoff_a) * ($target - $backoff)}]
+            }
+            if {$guess ne "" && $guess > $low && $guess < $high} {
+                set next $guess
             }
             dict set run bias$peak $next
-            dict set run onset$peak $backoff
         }
-        dict set run pout $pout
-        dict set run peak2_ma [lindex $rows end 3]
         dict set state $key $run
     }
 }
 
 # Run once more with peak-2's gate at the sink's floor, the deepest bias the DAC can set
 say "round at the sink floor"
-set jobs {}
+set results [run_round $state floor $floor_v]
 dict for {key run} $state {
-    set tag [string map {/ _} $key]_floor
-    deck $tag.sp [dict get $corners [dict get $run corner]] $cells [dict get $run case] [dict get $run bias1] $floor_v
-    lappend jobs [list $key [list ngspice -b $tag.sp]]
-}
-set done [runs::run_all $jobs $parallel say]
-dict for {key run} $state {
-    set result [dict get $done $key]
-    if {[dict get $result status] != 0} {
-        error "ngspice failed on $key at the sink floor"
-    }
-    lassign [read_run [dict get $result text]] rows pout
-    set rated [lindex $rows end 3]
-    set backoff none
-    if {$rated >= 1.0} {
-        set onset [trim::onset $rows 3 0.0]
-        set backoff [expr {$onset eq "" ? "none" : -$onset}]
-    }
-    dict set run floor [list $floor_v $backoff $rated $pout]
-    dict set state $key $run
+    lassign [dict get $results $key] rows pout
+    dict set state $key floor [list $floor_v [backoff_of $rows 3] [lindex $rows end 3] $pout]
 }
 
 # Write the record: the trim can set any bias at or above the floor
@@ -302,7 +296,7 @@ dict for {key run} $state {
     set best {}
     foreach record [dict get $run runs2] {
         lassign $record bias backoff rated pout
-        if {$rated >= 1.0 && (![llength $best] || abs($backoff - $target) < abs([lindex $best 1] - $target))} {
+        if {$backoff ne "none" && (![llength $best] || abs($backoff - $target) < abs([lindex $best 1] - $target))} {
             set best $record
         }
     }
@@ -314,8 +308,9 @@ dict for {key run} $state {
     lassign $chosen bias backoff rated pout
     if {$backoff eq "none" || $backoff < [lindex $window 0] || $backoff > [lindex $window 1]} {
         incr outside
-        set shown [expr {$backoff eq "none" ? "none" : [format %.2f $backoff]}]
-    } else {
+    }
+    set shown none
+    if {$backoff ne "none"} {
         set shown [format %.2f $backoff]
     }
     lappend lines [format "| %s | %s | %.0f | %.2f | %s | %.3f | %s | %.1f | %.2f |" $name $corner \
