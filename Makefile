@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep crossed onset-study
+.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep crossed onset-study datasheet
 
 all: netlists layout
 
@@ -44,6 +44,10 @@ build/extracted/kowhai_core.spice: build/layout/kowhai_core.gds spice/kowhai_cor
 
 build/layout/kowhai_core_merged.spice: build/extracted/kowhai_core.spice layout/merge.tcl
 	tclsh layout/merge.tcl $< $@
+
+# Datasheet curves and characteristics from the sign-off run's tables
+datasheet:
+	tclsh doc/datasheet.tcl --run build/signoff/kowhai --plots build/datasheet
 
 # Layout picture for the README, written by KLayout
 doc/core_layout.png: build/layout/kowhai_core.gds layout/png.py
