@@ -63,6 +63,33 @@ proc measure::largest {values} {
     return $best
 }
 
+# Least value of a list
+proc measure::least {values} {
+    if {![llength $values]} {
+        error "no values"
+    }
+    set best [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        if {$value < $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# Size of the difference between a modelled and a measured figure, whichever is larger
+proc measure::disagreement {modelled measured} {
+    foreach value [list $modelled $measured] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "'$value' is not a number"
+        }
+    }
+    return [expr {abs($modelled - $measured)}]
+}
+
 # The step at one input power
 proc measure::step_at {steps pin_dbm} {
     foreach step $steps {

@@ -31,6 +31,15 @@ harness::fails measure_efficiency_no_drain {measure::efficiencies [sweep_of {0 1
 harness::fails measure_efficiency_garbled {measure::efficiencies [sweep_of {0 1} {0.01 nan} {0.1 0.1} {0 0}]} {*pout_w*}
 harness::fails measure_efficiency_missing {measure::efficiencies [list [dict create pin_dbm 0 pout_w 0.01] [dict create pin_dbm 1 pout_w 0.02]]} {*lacks drain_w*}
 
+# least over the band, in both orders, and the model's disagreement with either sign
+harness::near measure_least_rising {measure::least {14.2 17.5 21.0 19.3 15.1}} 14.2 1e-12
+harness::near measure_least_falling {measure::least {15.1 19.3 21.0 17.5 14.2}} 14.2 1e-12
+harness::fails measure_least_empty {measure::least {}} {*no values*}
+harness::fails measure_least_garbled {measure::least {14.2 nan? 15.1}} {*not a number*}
+harness::near measure_disagreement_model_low {measure::disagreement 19.0 29.0} 10.0 1e-12
+harness::near measure_disagreement_model_high {measure::disagreement 29.0 19.0} 10.0 1e-12
+harness::fails measure_disagreement_garbled {measure::disagreement 19.0 {}} {*not a number*}
+
 # efficiency at a level: 10 dBm (10 mW) lies halfway in dB between 7 and 13 dBm
 set levels [sweep_of {-20 -14 -8} [list [expr {1e-3 * pow(10, 0.7)}] [expr {1e-3 * pow(10, 1.3)}] 0.05] {0.1 0.1 0.1} {0 0 0}]
 harness::near measure_efficiency_at_known {measure::efficiency_at $levels 10.0} [expr {50.0 * (1e-3 * pow(10, 0.7) + 1e-3 * pow(10, 1.3)) / 0.1}] 1e-6
