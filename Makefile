@@ -5,19 +5,26 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep crossed onset-study
+.PHONY: all netlists layout model test signoff procedure clean convergence idle-sweep onset2-sweep code-sweep crossed onset-study
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $* build/netlist
 
+# Verilog-A cell model, compiled by OpenVAF for ngspice
+model: build/model/kowhai_cell.osdi
+
+build/model/kowhai_cell.osdi: model/kowhai_cell.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 test: netlists
 	tclsh tests/run.tcl
 
-signoff: netlists layout
+signoff: netlists layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
