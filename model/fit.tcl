@@ -1,0 +1,811 @@
+# Cell model fitter
+
+package require math::optimize
+
+namespace eval fit {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Cells of the drawn core: instance, gate port, drain port, cascode gate
+    variable cells {
+        main {instance xmain gate g_m drain d_m cascode vcas_m}
+        peak1 {instance xpeak1 gate g_p1 drain d_p1 cascode vcas_p}
+        peak2 {instance xpeak2 gate g_p2 drain d_p2 cascode vcas_p}
+    }
+
+    # DC grid, dense between threshold and 1.2 V and below the knee
+    variable gates {-1.4 -0.9 -0.4 0.0 0.25 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85
+        0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.35 1.5 1.65 1.8}
+    variable drains {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.4 2.0 3.0 4.2 5.6 7.5}
+
+    # Small-signal grid at 2.4 GHz, with each cell's rest point added
+    variable frequency 2.4e9
+    variable ac_gates {-1.0 -0.6 -0.3 0.0 0.3 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.5}
+    variable ac_drains {0.3 0.6 1.0 1.4 1.8 2.4 5.0 7.0}
+
+    # Current error floor of the weighting
+    variable floor 0.5e-3
+}
+
+proc fit::say {text} {
+    puts stderr "fit: $text"
+}
+
+# Read the run's settings from the environment
+proc fit::settings {} {
+    global env
+    set result {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_VDIG} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+        dict set result [string tolower [string range $name 8 end]] $env($name)
+    }
+    foreach name {temp vdd vdig} {
+        if {![string is double -strict [dict get $result $name]]} {
+            error "SIGNOFF_[string toupper $name] is not a number: '[dict get $result $name]'"
+        }
+    }
+    return $result
+}
+
+# Write a deck and run ngspice on it, failing on any error
+# The standard error goes to a file of its own, because ngspice's notes there would
+# otherwise break the printed lines of the log.
+proc fit::simulate {directory name lines} {
+    set deck [file join $directory $name.sp]
+    set log [file join $directory $name.log]
+    set notes [file join $directory $name.err]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > $log 2> $notes}]} {
+        error "ngspice failed on $name: see $log"
+    }
+    set text ""
+    foreach path [list $log $notes] {
+        set handle [open $path r]
+        append text [read $handle] \n
+        close $handle
+    }
+    if {[regexp -line {^.*(Error|error:|Simulation interrupted|no simulations run|failed).*$} $text line]} {
+        error "ngspice reported an error on $name: [string trim $line] (see $log)"
+    }
+    say [format "%s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $text
+}
+
+# Read "name = number" lines from a log
+proc fit::values {text names source} {
+    set found {}
+    foreach {whole name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*(\S+)\s*$} $text] {
+        dict set found [string tolower $name] $value
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$source lacks $name"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$source gives $name = '$value', not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Lines that place bias_gen and the core as the drain bench does, codes 8
+proc fit::fixture {settings core} {
+    set lines [list ".include [dict get $settings header]" ".include [dict get $settings netlist]"]
+    if {[dict exists $settings includes]} {
+        foreach path [dict get $settings includes] {
+            lappend lines ".include $path"
+        }
+    }
+    lappend lines "xbias vdd 0 ibias_m ibias_p1 ibias_p2 idac1 idac2 idrv vcas_d vcas_m vcas_p bias_gen"
+    lappend lines "xmirror idrv idrv 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1"
+    lappend lines "xcore g_m g_p1 g_p2 d_m d_p1 d_p2 vcas_m vcas_p ibias_m ibias_p1 ibias_p2 idac1 idac2"
+    lappend lines "+ hi 0 0 0 hi 0 0 0 vdd 0 $core"
+    lappend lines "vhi hi 0 [dict get $settings vdig]" "vbias vdd 0 [dict get $settings vdd]"
+    return $lines
+}
+
+# Rest point of the core: gates on their feeds, drains at the supply
+proc fit::rest {directory settings {core kowhai_core}} {
+    variable cells
+    set lines [list "rest: operating point of the core at rest, codes 8"]
+    set lines [concat $lines [fixture $settings $core]]
+    set names {}
+    foreach {cell info} $cells {
+        lappend lines "vrest_[dict get $info drain] [dict get $info drain] 0 [dict get $settings vdd]"
+    }
+    lappend lines ".control" "set num_threads=1" "op"
+    foreach node {g_m g_p1 g_p2 vcas_m vcas_p ibias_m ibias_p1 ibias_p2 idac1 idac2} {
+        lappend lines "echo \"$node = \$&v($node)\""
+        lappend names $node
+    }
+    lappend lines ".endc" ".end"
+    set result [values [simulate $directory rest_$core $lines] $names "the rest point of $core"]
+    foreach node {vcas_m vcas_p} {
+        if {[dict get $result $node] < 1.0} {
+            error "$node is [dict get $result $node] V at rest, so bias_gen did not start"
+        }
+    }
+    return $result
+}
+
+# Piecewise-linear map from a sweep index to a list of voltages
+proc fit::index_map {node values} {
+    set points {}
+    set index 0
+    foreach value $values {
+        lappend points $index $value
+        incr index
+    }
+    return "pwl(v($node), [join $points {, }])"
+}
+
+# Lines that hold every bias port of the core at its rest voltage, in place of bias_gen
+# Hold them, because the loops of bias_gen and the replicas otherwise need gmin stepping at
+# every point of a DC sweep, which slows it tenfold. No DC current flows into the cascode
+# gates, so the cells see the cascode voltages that bias_gen gives at this corner.
+proc fit::held_bias {settings rest core} {
+    set lines [list ".include [dict get $settings header]" ".include [dict get $settings netlist]"]
+    lappend lines "xcore g_m g_p1 g_p2 d_m d_p1 d_p2 vcas_m vcas_p ibias_m ibias_p1 ibias_p2 idac1 idac2"
+    lappend lines "+ hi 0 0 0 hi 0 0 0 vdd 0 $core"
+    lappend lines "vhi hi 0 [dict get $settings vdig]" "vbias vdd 0 [dict get $settings vdd]"
+    foreach node {vcas_m vcas_p ibias_m ibias_p1 ibias_p2 idac1 idac2} {
+        lappend lines "vhold_$node $node 0 [dict get $rest $node]"
+    }
+    return $lines
+}
+
+# DC sweep of the three cells, each port on its own source; writes and reads the table
+proc fit::dc_sweep {directory settings rest {core kowhai_core}} {
+    variable cells
+    variable gates
+    variable drains
+    set lines [list "dc: drain current of each cell against gate and drain"]
+    set lines [concat $lines [held_bias $settings $rest $core]]
+    lappend lines "vgate_index gate_index 0 0" "vdrain_index drain_index 0 0"
+    set saved {}
+    foreach {cell info} $cells {
+        set gate [dict get $info gate]
+        set drain [dict get $info drain]
+        lappend lines "bgate_$cell $gate 0 v = [index_map gate_index $gates]"
+        lappend lines "bdrain_$cell drain_$cell 0 v = [index_map drain_index $drains]"
+        lappend lines "vsense_$cell drain_$cell $drain 0"
+        lappend saved "i(vsense_$cell)"
+    }
+    set table [file join $directory dc_$core.txt]
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "dc vgate_index 0 [expr {[llength $gates] - 1}] 1 vdrain_index 0 [expr {[llength $drains] - 1}] 1"
+    lappend lines "wrdata $table v(g_m) v(drain_main) [join $saved]"
+    lappend lines ".endc" ".end"
+    simulate $directory dc_$core $lines
+    return [read_table $table]
+}
+
+# Read a DC table: gate, drain and the three cells' currents a row
+# Returns a dict of cell -> list of {gate drain current}.
+proc fit::read_table {path} {
+    variable cells
+    if {![file exists $path]} {
+        error "table $path is missing"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set expected [list v-sweep v(g_m) v(drain_main)]
+    foreach {cell info} $cells {
+        lappend expected i(vsense_$cell)
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $expected} {
+        error "table $path has header '[join $header]', expected '[join $expected]'"
+    }
+    set result {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $expected]} {
+            error "table $path line $number has [llength $fields] fields, expected [llength $expected]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "table $path line $number has a value that is not a number: '$field'"
+            }
+        }
+        set column 3
+        foreach {cell info} $cells {
+            dict lappend result $cell [list [lindex $fields 1] [lindex $fields 2] [lindex $fields $column]]
+            incr column
+        }
+    }
+    if {$number < 20} {
+        error "table $path has [expr {$number - 1}] rows, too few to fit"
+    }
+    return $result
+}
+
+# Small-signal capacitances of every cell at a list of bias points, 2.4 GHz
+# points: cell -> list of {gate drain}. Each point runs two AC analyses, one with the three
+# gates excited and one with the three drains; the cells couple only through wiring of a
+# few fF, which stays below 0.1% of every capacitance.
+# Returns cell -> list of {gate drain cgg cgd cdd} in farads.
+proc fit::ac_sweep {directory settings points {core kowhai_core} {loader {}}} {
+    variable cells
+    variable frequency
+    set lines [list "ac: gate and drain capacitance of each cell at 2.4 GHz"]
+    set lines [concat $lines [fixture $settings $core]]
+    foreach {cell info} $cells {
+        lappend lines "vgate_$cell [dict get $info gate] 0 dc 0 ac 0"
+        lappend lines "vdrain_$cell [dict get $info drain] 0 dc 0 ac 0"
+    }
+    lappend lines ".control" {*}$loader "set num_threads=1"
+    set count [llength [dict get $points main]]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        foreach {cell info} $cells {
+            lassign [lindex [dict get $points $cell] $k] gate drain
+            lappend lines "alter vgate_$cell dc = $gate" "alter vdrain_$cell dc = $drain"
+        }
+        foreach excited {gate drain} {
+            foreach {cell info} $cells {
+                lappend lines "alter vgate_$cell ac = [expr {$excited eq "gate"}]"
+                lappend lines "alter vdrain_$cell ac = [expr {$excited eq "drain"}]"
+            }
+            lappend lines "ac lin 1 $frequency $frequency"
+            foreach {cell info} $cells {
+                if {$excited eq "gate"} {
+                    lappend lines "let cgg = imag(-i(vgate_$cell))/$omega" "let cdg = -imag(-i(vdrain_$cell))/$omega"
+                    lappend lines "echo \"${cell}_${k}_cgg = \$&cgg\"" "echo \"${cell}_${k}_cdg = \$&cdg\""
+                    lappend names ${cell}_${k}_cgg ${cell}_${k}_cdg
+                } else {
+                    lappend lines "let cdd = imag(-i(vdrain_$cell))/$omega" "let cgd = -imag(-i(vgate_$cell))/$omega"
+                    lappend lines "echo \"${cell}_${k}_cdd = \$&cdd\"" "echo \"${cell}_${k}_cgd = \$&cgd\""
+                    lappend names ${cell}_${k}_cdd ${cell}_${k}_cgd
+                }
+            }
+        }
+    }
+    lappend lines ".endc" ".end"
+    set values [values [simulate $directory ac_$core $lines] [string tolower $names] "the AC sweep of $core"]
+    set result {}
+    foreach {cell info} $cells {
+        set k 0
+        foreach point [dict get $points $cell] {
+            lassign $point gate drain
+            dict lappend result $cell [list $gate $drain [dict get $values ${cell}_${k}_cgg] \
+                [dict get $values ${cell}_${k}_cgd] [dict get $values ${cell}_${k}_cdd]]
+            incr k
+        }
+    }
+    return $result
+}
+
+# Fitted parameters of the drain current, each with its transform for the search and its
+# starting value. A "log" parameter is searched as its logarithm so that it stays positive,
+# a "square" one as its root so that it can reach zero, and "excess" is p - 1 squared.
+namespace eval fit {
+    variable current_parameters {
+        vth    {linear 0.6 0.05}
+        n      {log 1.5 0.1}
+        beta   {log 1.0 0.3}
+        theta  {square 0.5 0.2}
+        sigma  {square 0.05 0.05}
+        vsh    {log 1.0 0.2}
+        imax   {log 0.1 0.2}
+        p      {excess 2.0 0.2}
+        vknee  {log 0.6 0.2}
+        lambda {square 0.02 0.03}
+        alpha  {square 1e-5 0.003}
+        kii    {square 1.0 0.2}
+        vii    {log 0.5 0.2}
+    }
+}
+
+# Thermal voltage at a temperature in Celsius
+proc fit::thermal {temp} {
+    expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}
+}
+
+# Drain current of the model at one point, the equations of model/kowhai_cell.va
+proc fit::current {parameters ut gate drain} {
+    lindex [currents $parameters $ut [list $drain [list $gate 0.0 1.0]]] 0
+}
+
+# Drain currents of the model over points grouped by drain voltage,
+# {drain {gate measured weight ...} ...}. Returns the currents and, as a second element,
+# the sum of squared weighted errors.
+proc fit::currents {parameters ut groups} {
+    dict with parameters {}
+    set slope [expr {2.0 * $n * $ut}]
+    set inverse [expr {1.0 / $p}]
+    set sum 0.0
+    set result {}
+    foreach {drain rows} $groups {
+        set ratio [expr {$drain / $vsh}]
+        set vx [expr {$drain / sqrt(sqrt(1.0 + $ratio * $ratio * $ratio * $ratio))}]
+        set shift [expr {$sigma * $vx - $vth}]
+        set reverse [expr {$n * $vx / $slope}]
+        set iu [expr {abs($imax * tanh($drain / $vknee))}]
+        set limit [expr {pow($iu, $p) + 1e-60}]
+        set linear [expr {1.0 + $lambda * $drain}]
+        set avalanche [expr {$alpha * exp($drain / $vii)}]
+        foreach {gate measured weight} $rows {
+            set a [expr {($gate + $shift) / $slope}]
+            set b [expr {$a - $reverse}]
+            set vf [expr {$slope * ($a > 0 ? $a + log(1.0 + exp(-$a)) : log(1.0 + exp($a)))}]
+            set vr [expr {$slope * ($b > 0 ? $b + log(1.0 + exp(-$b)) : log(1.0 + exp($b)))}]
+            set ich [expr {$beta * ($vf * $vf - $vr * $vr) / (1.0 + $theta * $vf)}]
+            set ic [expr {$ich * $iu / pow(pow(abs($ich), $p) + $limit, $inverse)}]
+            set current [expr {$ic * ($linear + $avalanche * (1.0 + $kii * $ic / $imax))}]
+            lappend result $current
+            set sum [expr {$sum + (($current - $measured) / $weight) ** 2}]
+        }
+    }
+    return [list $result $sum]
+}
+
+# Map between a parameter and the coordinate that the search moves
+proc fit::to_search {kind value} {
+    switch $kind {
+        linear {return $value}
+        log {return [expr {log($value)}]}
+        square {return [expr {sqrt(abs($value))}]}
+        excess {return [expr {sqrt(abs($value - 1.0))}]}
+    }
+}
+
+proc fit::from_search {kind value} {
+    switch $kind {
+        linear {return $value}
+        log {return [expr {exp($value)}]}
+        square {return [expr {$value * $value}]}
+        excess {return [expr {1.0 + $value * $value}]}
+    }
+}
+
+# Objective of the search: mean squared weighted error, or a large value where it fails
+proc fit::objective {free kinds parameters ut points count args} {
+    foreach name $free kind $kinds value $args {
+        dict set parameters $name [from_search $kind $value]
+    }
+    if {[catch {lindex [currents $parameters $ut $points] 1} sum] || ![string is double -strict $sum]
+        || $sum != $sum || $sum > 1e300} {
+        return 1e300
+    }
+    return [expr {$sum / $count}]
+}
+
+# Search some parameters with Nelder-Mead over a fixed count of iterations
+proc fit::search {parameters free ut points iterations} {
+    variable current_parameters
+    set kinds {}
+    set start {}
+    set scale {}
+    foreach name $free {
+        lassign [dict get $current_parameters $name] kind initial step
+        lappend kinds $kind
+        lappend start [to_search $kind [dict get $parameters $name]]
+        lappend scale $step
+    }
+    set count [count $points]
+    # The count of iterations ends the search; the tolerance is too small to end it first.
+    set result [math::optimize::nelderMead [list fit::objective $free $kinds $parameters $ut $points $count] \
+        $start -scale $scale -maxiter [expr {2 * $iterations}] -ftol 1e-14]
+    foreach name $free kind $kinds value [dict get $result x] {
+        dict set parameters $name [from_search $kind $value]
+    }
+    return $parameters
+}
+
+# Points of one cell's table within limits, grouped by drain voltage for fit::currents
+proc fit::select {table {gate_low -10} {gate_high 10} {drain_low -10} {drain_high 100}} {
+    variable floor
+    set groups {}
+    foreach row $table {
+        lassign $row gate drain measured
+        if {$gate >= $gate_low - 1e-9 && $gate <= $gate_high + 1e-9 && $drain >= $drain_low - 1e-9 && $drain <= $drain_high + 1e-9} {
+            dict lappend groups $drain $gate $measured [expr {max(abs($measured), $floor)}]
+        }
+    }
+    return $groups
+}
+
+# Count of points in groups
+proc fit::count {groups} {
+    set total 0
+    foreach {drain rows} $groups {
+        incr total [expr {[llength $rows] / 3}]
+    }
+    return $total
+}
+
+# Weighted RMS error of a parameter set over a table, in percent
+proc fit::error_pct {parameters ut table} {
+    set groups [select $table]
+    set sum [lindex [currents $parameters $ut $groups] 1]
+    expr {100.0 * sqrt($sum / [count $groups])}
+}
+
+# Fit the drain current of one cell to its table, in stages from fixed starting values
+# width is the lower device's width in um, which scales the starting beta and imax.
+proc fit::fit_current {table temp width {label cell}} {
+    variable current_parameters
+    set ut [thermal $temp]
+    set parameters {}
+    foreach {name info} $current_parameters {
+        dict set parameters $name [lindex $info 1]
+    }
+    dict set parameters beta [expr {[dict get $parameters beta] * $width / 1000.0}]
+    dict set parameters imax [expr {[dict get $parameters imax] * $width / 1000.0}]
+    set stages {
+        {vth n beta theta} {0.3 0.85 2.9 3.1} 300
+        {vth n beta theta imax p} {0.3 10 2.9 3.1} 400
+        {vth n beta theta imax p lambda} {0.3 10 1.9 4.3} 400
+        {vth n beta theta imax p lambda sigma vsh vknee} {0.3 10 -1 4.3} 1000
+        {alpha kii vii} {0.3 10 2.9 100} 500
+        {vth n beta theta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
+        {vth n beta theta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
+        {vth n beta theta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
+    }
+    set index 0
+    foreach {free limits iterations} $stages {
+        incr index
+        set points [select $table {*}$limits]
+        set parameters [search $parameters $free $ut $points $iterations]
+        say [format "%s: stage %d of the current fit, %.2f%% on %d points" $label $index \
+            [expr {100.0 * sqrt([lindex [currents $parameters $ut $points] 1] / [count $points])}] [count $points]]
+    }
+    foreach {name value} $parameters {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$label: the current fit gives $name = $value"
+        }
+    }
+    return $parameters
+}
+
+# Fitted parameters of the charges, each as in fit::current_parameters
+namespace eval fit {
+    variable gate_parameters {
+        cg0 {log 1.0 0.2}
+        dcg {square 0.5 0.1}
+        vs  {log 0.1 0.2}
+        dca {square 0.3 0.1}
+        vfb {linear -0.5 0.1}
+        va  {log 0.3 0.2}
+    }
+    variable drain_parameters {
+        cd0 {log 0.5 0.2}
+        vj  {log 0.5 0.2}
+        m   {square 0.3 0.1}
+        dcd {square 1.0 0.2}
+        vdk {linear 1.2 0.1}
+        vdw {log 0.2 0.2}
+    }
+}
+
+proc fit::sigmoid {x} {
+    expr {$x > 0 ? 1.0 / (1.0 + exp(-$x)) : exp($x) / (1.0 + exp($x))}
+}
+
+# Gate capacitance of the model at a gate voltage, drain held
+proc fit::gate_capacitance {parameters vth gate} {
+    dict with parameters {}
+    expr {$cg0 + $dcg * [sigmoid [expr {($gate - $vth) / $vs}]] + $dca * [sigmoid [expr {($vfb - $gate) / $va}]] + $cgd}
+}
+
+# Drain capacitance of the model at a drain voltage, gate held
+proc fit::drain_capacitance {parameters drain} {
+    dict with parameters {}
+    set low [expr {-0.5 * $vj}]
+    set junction [expr {$cd0 * pow(1.0 + max($drain, $low) / $vj, -$m)}]
+    expr {$junction + $dcd * [sigmoid [expr {($vdk - $drain) / $vdw}]] + $cgd}
+}
+
+# Objective of a charge search: mean squared relative error of the capacitance
+proc fit::charge_objective {which free kinds parameters vth points args} {
+    foreach name $free kind $kinds value $args {
+        dict set parameters $name [from_search $kind $value]
+    }
+    set sum 0.0
+    foreach {voltage measured} $points {
+        if {$which eq "gate"} {
+            set model [gate_capacitance $parameters $vth $voltage]
+        } else {
+            set model [drain_capacitance $parameters $voltage]
+        }
+        set sum [expr {$sum + (($model - $measured) / $measured) ** 2}]
+    }
+    expr {$sum / ([llength $points] / 2)}
+}
+
+# Fit the gate and drain charges of one cell to its capacitances, in pF internally
+# gate_points and drain_points are {voltage capacitance ...} in farads, rest is the rest
+# point {gate drain cgg cgd cdd}. The constant terms are then set so that both
+# capacitances at rest are met exactly, because the benches compare them there.
+proc fit::fit_charges {gate_points drain_points rest vth {label cell}} {
+    variable gate_parameters
+    variable drain_parameters
+    lassign $rest rest_gate rest_drain rest_cgg rest_cgd rest_cdd
+    set parameters [dict create cgd [expr {$rest_cgd * 1e12}]]
+    foreach {which table points} [list gate $gate_parameters $gate_points drain $drain_parameters $drain_points] {
+        set scaled {}
+        foreach {voltage capacitance} $points {
+            lappend scaled $voltage [expr {$capacitance * 1e12}]
+        }
+        set free {}
+        set kinds {}
+        set scale {}
+        foreach {name info} $table {
+            lassign $info kind initial step
+            dict set parameters $name $initial
+            lappend free $name
+            lappend kinds $kind
+            lappend scale $step
+        }
+        # restart the simplex twice from the best point, which frees it from a collapsed shape
+        foreach round {1 2 3} {
+            set start {}
+            foreach name $free kind $kinds {
+                lappend start [to_search $kind [dict get $parameters $name]]
+            }
+            set result [math::optimize::nelderMead [list fit::charge_objective $which $free $kinds $parameters $vth $scaled] \
+                $start -scale $scale -maxiter 1200 -ftol 1e-14]
+            foreach name $free kind $kinds value [dict get $result x] {
+                dict set parameters $name [from_search $kind $value]
+            }
+        }
+        say [format "%s: %s capacitance fitted within %.2f%% RMS over %d points" $label $which \
+            [expr {100.0 * sqrt([dict get $result y])}] [expr {[llength $scaled] / 2}]]
+    }
+
+    # anchor both capacitances at rest
+    set cgg [expr {$rest_cgg * 1e12}]
+    dict set parameters cg0 [expr {[dict get $parameters cg0] + $cgg - [gate_capacitance $parameters $vth $rest_gate]}]
+    set cdd [expr {$rest_cdd * 1e12}]
+    set junction [expr {[drain_capacitance $parameters $rest_drain] - [dict get $parameters cgd]
+        - [dict get $parameters dcd] * [sigmoid [expr {([dict get $parameters vdk] - $rest_drain) / [dict get $parameters vdw]}]]}]
+    dict set parameters cd0 [expr {[dict get $parameters cd0] * (1.0 + ($cdd - [drain_capacitance $parameters $rest_drain]) / $junction)}]
+
+    # back to farads
+    set result {}
+    foreach {name value} $parameters {
+        if {$name in {cg0 dcg dca cd0 dcd cgd}} {
+            set value [expr {$value * 1e-12}]
+        }
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$label: the charge fit gives $name = $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Lower device width of each cell in um, from the core's SPICE text
+proc fit::widths {text} {
+    variable cells
+    set result {}
+    foreach {cell info} $cells {
+        set instance [dict get $info instance]
+        if {![regexp -line -nocase "^\\s*$instance\\s.*\\mwl=(\\S+)" $text -> width] || ![string is double -strict $width]} {
+            error "spice/kowhai_core.spice has no width wl= on $instance"
+        }
+        dict set result $cell $width
+    }
+    return $result
+}
+
+# Read a file whole
+proc fit::slurp {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Join SPICE continuation lines
+proc fit::logical_lines {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[string match +* [string trimleft $line]] && [llength $result]} {
+            lset result end "[lindex $result end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Model card of one cell
+proc fit::card {name parameters} {
+    set words [list ".model $name kowhai_cell"]
+    foreach {key value} $parameters {
+        lappend words [format "%s=%.6g" $key $value]
+    }
+    return [join $words "\n+ "]
+}
+
+# Text of kowhai_core_model and kowhai_pa_model, taken from the project's SPICE levels
+# Each pa_cell instance becomes a kowhai_cell instance with its cell's card; everything
+# else stays as the files have it.
+proc fit::model_text {core_text pa_text} {
+    variable cells
+    set found {}
+    set lines {}
+    foreach line [logical_lines $core_text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "kowhai_core"} {
+            lset words 1 kowhai_core_model
+            set line [join $words]
+        } elseif {$first eq ".ends"} {
+            set line ".ends kowhai_core_model"
+        } else {
+            foreach {cell info} $cells {
+                if {$first eq [dict get $info instance]} {
+                    set model [string tolower [lindex [lsearch -all -inline -not -glob $words *=*] end]]
+                    if {$model ne "pa_cell"} {
+                        error "[dict get $info instance] is a $model, not a pa_cell"
+                    }
+                    # pa_cell ports: drain gate cascode vss
+                    lassign [lrange $words 1 4] drain gate cascode source
+                    set line "n$cell $drain $gate $source ${cell}_cell"
+                    lappend found $cell
+                }
+            }
+        }
+        lappend lines $line
+    }
+    foreach {cell info} $cells {
+        if {$cell ni $found} {
+            error "spice/kowhai_core.spice has no instance [dict get $info instance]"
+        }
+    }
+    set replaced 0
+    foreach line [logical_lines $pa_text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "kowhai_pa"} {
+            lset words 1 kowhai_pa_model
+            set line [join $words]
+        } elseif {$first eq ".ends"} {
+            set line ".ends kowhai_pa_model"
+        } elseif {[string match x* $first] && [string tolower [lindex $words end]] eq "kowhai_core"} {
+            lset words end kowhai_core_model
+            set line [join $words]
+            incr replaced
+        }
+        lappend lines $line
+    }
+    if {$replaced != 1} {
+        error "spice/kowhai_pa.spice has $replaced instances of kowhai_core, expected one"
+    }
+    return [join $lines \n]
+}
+
+# Write the cards and the model netlist into a folder; returns the netlist's path
+proc fit::write_model {directory cards} {
+    variable root
+    set path [file join $directory kowhai_model.spice]
+    set lines [list "* kowhai_core and kowhai_pa with the fitted cell model"]
+    foreach {cell parameters} $cards {
+        set card [file join $directory ${cell}_cell.model]
+        set handle [open $card w]
+        puts $handle [card ${cell}_cell $parameters]
+        close $handle
+        lappend lines ".include [file normalize $card]"
+    }
+    lappend lines "" [model_text [slurp [file join $root spice kowhai_core.spice]] [slurp [file join $root spice kowhai_pa.spice]]]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# Control lines that load the compiled model
+proc fit::loader {} {
+    variable root
+    set osdi [file join $root build model kowhai_cell.osdi]
+    if {![file exists $osdi]} {
+        error "$osdi is missing: run make model"
+    }
+    return [list "pre_osdi $osdi"]
+}
+
+# Small-signal bias points of every cell: a gate sweep with the drain at the supply and a
+# drain sweep with the gate at rest, the rest point first
+proc fit::ac_points {rest vdd} {
+    variable cells
+    variable ac_gates
+    variable ac_drains
+    set points {}
+    foreach {cell info} $cells {
+        set gate [dict get $rest [dict get $info gate]]
+        set list [list [list $gate $vdd]]
+        foreach voltage $ac_gates {
+            lappend list [list $voltage $vdd]
+        }
+        foreach voltage $ac_drains {
+            lappend list [list $gate $voltage]
+        }
+        dict set points $cell $list
+    }
+    return $points
+}
+
+# Fit the model at this corner and write its cards and netlist into a folder
+# Returns a dict: netlist (path of the model netlist), loader (control lines that a deck
+# needs before its circuit), rest (rest voltages of the extracted core) and, for each cell
+# under cells, its parameters, fit_error_pct, width_um and card.
+proc fit::run {directory} {
+    variable cells
+    variable root
+    file mkdir $directory
+    set directory [file normalize $directory]
+    set settings [settings]
+    set temp [dict get $settings temp]
+    set vdd [dict get $settings vdd]
+    set widths [widths [slurp [file join $root spice kowhai_core.spice]]]
+    set loader [loader]
+    say "fitting the cell model at $temp C and $vdd V in $directory"
+
+    # transistors: rest point, DC table and capacitances
+    set rest [rest $directory $settings]
+    set table [dc_sweep $directory $settings $rest]
+    set points [ac_points $rest $vdd]
+    set extracted [ac_sweep $directory $settings $points]
+
+    # the rest of the core around cells that carry nothing, to take its share out
+    set empty {}
+    foreach {cell info} $cells {
+        dict set empty $cell {beta 0 alpha 0 imax 1}
+    }
+    set netlist [write_model $directory $empty]
+    set surround [ac_sweep $directory [dict replace $settings includes [list $netlist]] $points kowhai_core_model $loader]
+
+    set result [dict create rest $rest loader $loader cells {}]
+    set cards {}
+    foreach {cell info} $cells {
+        set width [dict get $widths $cell]
+        set current [fit_current [dict get $table $cell] $temp $width $cell]
+        set error [error_pct $current [thermal $temp] [dict get $table $cell]]
+        say [format "%s: drain current within %.2f%% weighted RMS" $cell $error]
+
+        # capacitances of the cell alone: gate sweep, drain sweep and rest
+        set gate_points {}
+        set drain_points {}
+        set index 0
+        foreach own [dict get $extracted $cell] other [dict get $surround $cell] {
+            lassign $own gate drain cgg cgd cdd
+            set alone [list $gate $drain [expr {$cgg - [lindex $other 2]}] [expr {$cgd - [lindex $other 3]}] \
+                [expr {$cdd - [lindex $other 4]}]]
+            if {$index == 0} {
+                set rest_point $alone
+                lappend gate_points $gate [lindex $alone 2]
+                lappend drain_points $drain [lindex $alone 4]
+            } elseif {$drain == $vdd} {
+                lappend gate_points $gate [lindex $alone 2]
+            } else {
+                lappend drain_points $drain [lindex $alone 4]
+            }
+            incr index
+        }
+        set charges [fit_charges $gate_points $drain_points $rest_point [dict get $current vth] $cell]
+        set parameters [dict merge $current $charges]
+        dict set cards $cell $parameters
+        dict set result cells $cell [dict create parameters $parameters fit_error_pct $error width_um $width \
+            card [file join $directory ${cell}_cell.model]]
+    }
+    dict set result netlist [write_model $directory $cards]
+    say "wrote [dict get $result netlist]"
+    return $result
+}
