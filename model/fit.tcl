@@ -17,10 +17,11 @@ namespace eval fit {
         0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.35 1.5 1.65 1.8}
     variable drains {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.4 2.0 3.0 4.2 5.6 7.5}
 
-    # Small-signal grid at 2.4 GHz, with each cell's rest point added
+    # Small-signal grid at 2.4 GHz, with each cell's rest point added, and the cells excited together
     variable frequency 2.4e9
-    variable ac_gates {-1.0 -0.6 -0.3 0.0 0.3 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.5}
-    variable ac_drains {0.3 0.6 1.0 1.4 1.8 2.4 5.0 7.0}
+    variable ac_gates {-1.0 -0.5 0.0 0.3 0.5 0.65 0.8 1.0 1.3}
+    variable ac_drains {0.3 0.7 1.1 1.5 2.2 5.0 7.0}
+    variable groups {{main peak1} {peak2}}
 
     # Current error floor of the weighting
     variable floor 0.5e-3
@@ -231,13 +232,15 @@ proc fit::read_table {path} {
 }
 
 # Small-signal capacitances of every cell at a list of bias points, 2.4 GHz
-# points: cell -> list of {gate drain}. Each point runs two AC analyses, one with the three
-# gates excited and one with the three drains; the cells couple only through wiring of a
-# few fF, which stays below 0.1% of every capacitance.
+# points: cell -> list of {gate drain}. Cells that share no cascode line are excited
+# together; peak-1 and peak-2 share vcas_p, whose ripple moves each other's drain
+# capacitance by 4%, so they are excited in turn. With ports "gate", only the gates are
+# excited and the drain columns are left at zero.
 # Returns cell -> list of {gate drain cgg cgd cdd} in farads.
-proc fit::ac_sweep {directory settings points {core kowhai_core} {loader {}}} {
+proc fit::ac_sweep {directory settings points {core kowhai_core} {loader {}} {ports {gate drain}}} {
     variable cells
     variable frequency
+    variable groups
     set lines [list "ac: gate and drain capacitance of each cell at 2.4 GHz"]
     set lines [concat $lines [fixture $settings $core]]
     foreach {cell info} $cells {
@@ -253,21 +256,22 @@ proc fit::ac_sweep {directory settings points {core kowhai_core} {loader {}}} {
             lassign [lindex [dict get $points $cell] $k] gate drain
             lappend lines "alter vgate_$cell dc = $gate" "alter vdrain_$cell dc = $drain"
         }
-        foreach excited {gate drain} {
-            foreach {cell info} $cells {
-                lappend lines "alter vgate_$cell ac = [expr {$excited eq "gate"}]"
-                lappend lines "alter vdrain_$cell ac = [expr {$excited eq "drain"}]"
-            }
-            lappend lines "ac lin 1 $frequency $frequency"
-            foreach {cell info} $cells {
-                if {$excited eq "gate"} {
-                    lappend lines "let cgg = imag(-i(vgate_$cell))/$omega" "let cdg = -imag(-i(vdrain_$cell))/$omega"
-                    lappend lines "echo \"${cell}_${k}_cgg = \$&cgg\"" "echo \"${cell}_${k}_cdg = \$&cdg\""
-                    lappend names ${cell}_${k}_cgg ${cell}_${k}_cdg
-                } else {
-                    lappend lines "let cdd = imag(-i(vdrain_$cell))/$omega" "let cgd = -imag(-i(vgate_$cell))/$omega"
-                    lappend lines "echo \"${cell}_${k}_cdd = \$&cdd\"" "echo \"${cell}_${k}_cgd = \$&cgd\""
-                    lappend names ${cell}_${k}_cdd ${cell}_${k}_cgd
+        foreach excited $ports {
+            foreach group $groups {
+                foreach cell $group {
+                    lappend lines "alter v${excited}_$cell ac = 1"
+                }
+                lappend lines "ac lin 1 $frequency $frequency"
+                foreach cell $group {
+                    if {$excited eq "gate"} {
+                        lappend lines "let cgg = imag(-i(vgate_$cell))/$omega" "echo \"${cell}_${k}_cgg = \$&cgg\""
+                        lappend names ${cell}_${k}_cgg
+                    } else {
+                        lappend lines "let cdd = imag(-i(vdrain_$cell))/$omega" "let cgd = -imag(-i(vgate_$cell))/$omega"
+                        lappend lines "echo \"${cell}_${k}_cdd = \$&cdd\"" "echo \"${cell}_${k}_cgd = \$&cgd\""
+                        lappend names ${cell}_${k}_cdd ${cell}_${k}_cgd
+                    }
+                    lappend lines "alter v${excited}_$cell ac = 0"
                 }
             }
         }
@@ -279,8 +283,11 @@ proc fit::ac_sweep {directory settings points {core kowhai_core} {loader {}}} {
         set k 0
         foreach point [dict get $points $cell] {
             lassign $point gate drain
-            dict lappend result $cell [list $gate $drain [dict get $values ${cell}_${k}_cgg] \
-                [dict get $values ${cell}_${k}_cgd] [dict get $values ${cell}_${k}_cdd]]
+            set row [list $gate $drain [dict get $values ${cell}_${k}_cgg]]
+            foreach name {cgd cdd} {
+                lappend row [expr {"drain" in $ports ? [dict get $values ${cell}_${k}_$name] : 0.0}]
+            }
+            dict lappend result $cell $row
             incr k
         }
     }
@@ -295,7 +302,7 @@ namespace eval fit {
         vth    {linear 0.6 0.05}
         n      {log 1.5 0.1}
         beta   {log 1.0 0.3}
-        theta  {square 0.5 0.2}
+        theta  {square 0.0 0.2}
         sigma  {square 0.05 0.05}
         vsh    {log 1.0 0.2}
         imax   {log 0.1 0.2}
@@ -434,7 +441,9 @@ proc fit::error_pct {parameters ut table} {
 }
 
 # Fit the drain current of one cell to its table, in stages from fixed starting values
-# width is the lower device's width in um, which scales the starting beta and imax.
+# width is the lower device's width in um, which scales the starting beta and imax. theta
+# stays at zero: the cascode limit bends the curve at high drive, and a free theta lets beta
+# wander by 40% between cells whose lower devices differ by 5% per um.
 proc fit::fit_current {table temp width {label cell}} {
     variable current_parameters
     set ut [thermal $temp]
@@ -445,14 +454,14 @@ proc fit::fit_current {table temp width {label cell}} {
     dict set parameters beta [expr {[dict get $parameters beta] * $width / 1000.0}]
     dict set parameters imax [expr {[dict get $parameters imax] * $width / 1000.0}]
     set stages {
-        {vth n beta theta} {0.3 0.85 2.9 3.1} 300
-        {vth n beta theta imax p} {0.3 10 2.9 3.1} 400
-        {vth n beta theta imax p lambda} {0.3 10 1.9 4.3} 400
-        {vth n beta theta imax p lambda sigma vsh vknee} {0.3 10 -1 4.3} 1000
+        {vth n beta} {0.3 0.85 2.9 3.1} 300
+        {vth n beta imax p} {0.3 10 2.9 3.1} 400
+        {vth n beta imax p lambda} {0.3 10 1.9 4.3} 400
+        {vth n beta imax p lambda sigma vsh vknee} {0.3 10 -1 4.3} 1000
         {alpha kii vii} {0.3 10 2.9 100} 500
-        {vth n beta theta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
-        {vth n beta theta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
-        {vth n beta theta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
+        {vth n beta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
+        {vth n beta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
+        {vth n beta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
     }
     set index 0
     foreach {free limits iterations} $stages {
@@ -770,7 +779,7 @@ proc fit::run {directory} {
         dict set empty $cell {beta 0 alpha 0 imax 1}
     }
     set netlist [write_model $directory $empty]
-    set surround [ac_sweep $directory [dict replace $settings includes [list $netlist]] $points kowhai_core_model $loader]
+    set surround [ac_sweep $directory [dict replace $settings includes [list $netlist]] $points kowhai_core_model $loader gate]
 
     set result [dict create rest $rest loader $loader cells {}]
     set cards {}
