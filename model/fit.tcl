@@ -69,7 +69,7 @@ proc fit::simulate {directory name lines} {
         append text [read $handle] \n
         close $handle
     }
-    if {[regexp -line {^.*(Error|error:|Simulation interrupted|no simulations run|failed).*$} $text line]} {
+    if {[regexp -line {^.*(Error|error:|Simulation interrupted|no simulations run|aborted|iteration limit reached).*$} $text line]} {
         error "ngspice reported an error on $name: [string trim $line] (see $log)"
     }
     say [format "%s took %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
@@ -185,7 +185,12 @@ proc fit::dc_sweep {directory settings rest {core kowhai_core}} {
     lappend lines "wrdata $table v(g_m) v(drain_main) [join $saved]"
     lappend lines ".endc" ".end"
     simulate $directory dc_$core $lines
-    return [read_table $table]
+    set result [read_table $table]
+    set expected [expr {[llength $gates] * [llength $drains]}]
+    if {[llength [dict get $result main]] != $expected} {
+        error "table $table has [llength [dict get $result main]] rows, expected $expected"
+    }
+    return $result
 }
 
 # Read a DC table: gate, drain and the three cells' currents a row
@@ -294,9 +299,10 @@ proc fit::ac_sweep {directory settings points {core kowhai_core} {loader {}} {po
     return $result
 }
 
-# Fitted parameters of the drain current, each with its transform for the search and its
-# starting value. A "log" parameter is searched as its logarithm so that it stays positive,
-# a "square" one as its root so that it can reach zero, and "excess" is p - 1 squared.
+# Fitted parameters of the drain current, each with its transform for the search, its
+# starting value and its first step. A "log" parameter is searched as its logarithm so that
+# it stays positive, a "square" one as its root so that it can reach zero, "excess" is
+# p - 1 squared and "fraction" keeps a grading exponent between 0 and 0.95.
 namespace eval fit {
     variable current_parameters {
         vth    {linear 0.6 0.05}
@@ -365,6 +371,7 @@ proc fit::to_search {kind value} {
         log {return [expr {log($value)}]}
         square {return [expr {sqrt(abs($value))}]}
         excess {return [expr {sqrt(abs($value - 1.0))}]}
+        fraction {return [expr {-log(0.95 / $value - 1.0)}]}
     }
 }
 
@@ -374,6 +381,7 @@ proc fit::from_search {kind value} {
         log {return [expr {exp($value)}]}
         square {return [expr {$value * $value}]}
         excess {return [expr {1.0 + $value * $value}]}
+        fraction {return [expr {0.95 / (1.0 + exp(-$value))}]}
     }
 }
 
@@ -462,6 +470,8 @@ proc fit::fit_current {table temp width {label cell}} {
         {vth n beta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
         {vth n beta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
         {vth n beta sigma vsh imax p vknee lambda alpha kii vii} {-10 10 -1 100} 600
+        {lambda alpha kii vii} {-10 10 1.9 100} 600
+        {vth n beta sigma vsh imax p vknee} {-10 10 -1 100} 400
     }
     set index 0
     foreach {free limits iterations} $stages {
@@ -492,7 +502,7 @@ namespace eval fit {
     variable drain_parameters {
         cd0 {log 0.5 0.2}
         vj  {log 0.5 0.2}
-        m   {square 0.3 0.1}
+        m   {fraction 0.3 0.3}
         dcd {square 1.0 0.2}
         vdk {linear 1.2 0.1}
         vdw {log 0.2 0.2}
