@@ -5,11 +5,11 @@ package require math::optimize
 namespace eval fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Cells of the drawn core: instance, gate port, drain port, cascode gate
+    # Cells of the drawn core: instance, gate port and drain port
     variable cells {
-        main {instance xmain gate g_m drain d_m cascode vcas_m}
-        peak1 {instance xpeak1 gate g_p1 drain d_p1 cascode vcas_p}
-        peak2 {instance xpeak2 gate g_p2 drain d_p2 cascode vcas_p}
+        main {instance xmain gate g_m drain d_m}
+        peak1 {instance xpeak1 gate g_p1 drain d_p1}
+        peak2 {instance xpeak2 gate g_p2 drain d_p2}
     }
 
     # DC grid, dense between threshold and 1.2 V and below the knee
@@ -17,7 +17,8 @@ namespace eval fit {
         0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.35 1.5 1.65 1.8}
     variable drains {0.0 0.05 0.1 0.2 0.3 0.45 0.6 0.8 1.0 1.4 2.0 3.0 4.2 5.6 7.5}
 
-    # Small-signal grid at 2.4 GHz, with each cell's rest point added, and the cells excited together
+    # Small-signal grid at 2.4 GHz, with each cell's rest point added, and the groups of
+    # cells that are excited together
     variable frequency 2.4e9
     variable ac_gates {-1.0 -0.5 0.0 0.3 0.5 0.65 0.8 1.0 1.3}
     variable ac_drains {0.3 0.7 1.1 1.5 2.2 5.0 7.0}
