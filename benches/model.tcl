@@ -9,7 +9,7 @@ source [file join $root model fit.tcl]
 set band {2.2e9 2.3e9 2.4e9 2.5e9 2.6e9}
 
 proc main {} {
-    global directory rated band amplifier amplifier_lines
+    global directory rated band amplifier amplifier_lines loader_lines
 
     # fit the three cells at this corner
     set started [clock milliseconds]
@@ -29,11 +29,12 @@ proc main {} {
 
     # the same trimmed sweep with kowhai_cell in place of the cells, over the band
     set amplifier kowhai_pa_model
-    set amplifier_lines [concat [list ".include [dict get $fitted netlist]"] [dict get $fitted lines]]
+    set amplifier_lines [list ".include [dict get $fitted netlist]"]
+    set loader_lines [dict get $fitted loader]
     set handle [open [file join $directory band.csv] w]
     puts $handle "frequency_ghz,psat_dbm,de_12db_pct"
-    set least_de ""
-    set least_psat ""
+    set band_de {}
+    set band_psat {}
     foreach hertz $band {
         tune $hertz
         set label [format %.1fghz [expr {$hertz / 1e9}]]
@@ -44,12 +45,8 @@ proc main {} {
         set de [dict get $figures de_12db_pct]
         puts $handle [format "%.1f,%.4f,%.3f" [expr {$hertz / 1e9}] $psat $de]
         say [format "model at %s: Psat %.2f dBm, DE at 12 dB back-off %.2f%%" $label $psat $de]
-        if {$least_de eq "" || $de < $least_de} {
-            set least_de $de
-        }
-        if {$least_psat eq "" || $psat < $least_psat} {
-            set least_psat $psat
-        }
+        lappend band_de $de
+        lappend band_psat $psat
         if {$hertz == 2.4e9} {
             set model $figures
             lassign [backoffs $steps model_$label] model_onset1 model_onset2
@@ -60,8 +57,8 @@ proc main {} {
     # model against transistors at 2.4 GHz, same corner and codes
     figure model_psat_dbm [dict get $model psat_dbm]
     figure model_de_12db_pct [dict get $model de_12db_pct]
-    figure de_12db_error_pts [expr {abs([dict get $model de_12db_pct] - [dict get $transistors de_12db_pct])}]
-    figure psat_error_db [expr {abs([dict get $model psat_dbm] - [dict get $transistors psat_dbm])}]
+    figure de_12db_error_pts [measure::disagreement [dict get $model de_12db_pct] [dict get $transistors de_12db_pct]]
+    figure psat_error_db [measure::disagreement [dict get $model psat_dbm] [dict get $transistors psat_dbm]]
     set failed 0
     foreach index {1 2} {
         set found [set onset$index]
@@ -73,8 +70,8 @@ proc main {} {
             figure onset${index}_error_db [expr {$modelled - $found}]
         }
     }
-    figure de_12db_band_pct $least_de
-    figure psat_band_min_dbm $least_psat
+    figure de_12db_band_pct [measure::least $band_de]
+    figure psat_band_min_dbm [measure::least $band_psat]
     return $failed
 }
 

@@ -27,9 +27,11 @@ set vdig $env(SIGNOFF_VDIG)
 set frequency 2.4e9
 set period [expr {1.0 / $frequency}]
 
-# Amplifier that the sweeps instantiate, and lines that define it where signoff's netlist does not
+# Amplifier that the sweeps instantiate, lines that define it where signoff's netlist does not,
+# and control lines that must run before the circuit is read
 set amplifier kowhai_pa
 set amplifier_lines {}
+set loader_lines {}
 
 # Read the rated drive
 set handle [open [file join $here rated.inc] r]
@@ -85,7 +87,7 @@ if {[info exists env(PA_MAIN_EXTRA_UA)] && $env(PA_MAIN_EXTRA_UA) ne ""} {
 # Write one sweep deck
 proc sweep_deck {code1 code2 stress_nodes} {
     global env rated offsets cycles_per_step cycles_measured period vdd vdig root frequency gates
-    global main_extra_ua amplifier amplifier_lines
+    global main_extra_ua amplifier amplifier_lines loader_lines
     set lines {}
     lappend lines "sweep: whole amplifier against drive at [format %.4g [expr {$frequency / 1e9}]] GHz, codes $code1 and $code2"
     lappend lines ".include $env(SIGNOFF_HEADER)"
@@ -122,7 +124,7 @@ proc sweep_deck {code1 code2 stress_nodes} {
     }
     lappend lines "bsource source 0 v = pwl(time, [join $points {, }]) * sin(2*3.14159265358979*$frequency*time)"
 
-    lappend lines ".control" "set num_threads=1"
+    lappend lines ".control" {*}$loader_lines "set num_threads=1"
     set saved "v(rf_out) i(vmain) i(vpeak1) i(vpeak2) i(vbias)"
     foreach gate $gates {
         append saved " v(xpa.$gate)"
@@ -312,13 +314,14 @@ proc tune {hertz} {
 # Gain is counted from the available input power, and the phase is the output's against the source.
 proc write_table {steps path} {
     set handle [open $path w]
-    puts $handle "pin_dbm,pout_dbm,gain_db,de_pct,phase_deg,main_ma,peak1_ma,peak2_ma"
+    puts $handle "pin_dbm,pout_dbm,gain_db,de_pct,phase_deg,main_ma,peak1_ma,peak2_ma,g_m_v,g_p1_v,g_p2_v"
     foreach step $steps {
         set pout [measure::dbm [dict get $step pout_w]]
-        puts $handle [format "%.3f,%.4f,%.4f,%.3f,%.3f,%.5f,%.5f,%.5f" [dict get $step pin_dbm] $pout \
+        puts $handle [format "%.3f,%.4f,%.4f,%.3f,%.3f,%.5f,%.5f,%.5f,%.4f,%.4f,%.4f" [dict get $step pin_dbm] $pout \
             [expr {$pout - [dict get $step pin_dbm]}] \
             [expr {100.0 * [dict get $step pout_w] / [dict get $step drain_w]}] \
-            [dict get $step phase_deg] [dict get $step main_ma] [dict get $step peak1_ma] [dict get $step peak2_ma]]
+            [dict get $step phase_deg] [dict get $step main_ma] [dict get $step peak1_ma] [dict get $step peak2_ma] \
+            [dict get $step g_m_v] [dict get $step g_p1_v] [dict get $step g_p2_v]]
     }
     close $handle
 }

@@ -24,6 +24,13 @@ namespace eval fit {
     variable ac_drains {0.3 0.7 1.1 1.5 2.2 5.0 7.0}
     variable groups {{main peak1} {peak2}}
 
+    # Gate voltages of the delay sweep, and the current below which the delay stops growing
+    variable delay_gates {0.0 0.65 0.7 0.75 0.8 0.9 1.0 1.1 1.2}
+    variable delay_current 1e-4
+
+    # Frequencies of the loss fit, its middle one the carrier
+    variable loss_frequencies {2.2e9 2.4e9 2.6e9}
+
     # Current error floor of the weighting
     variable floor 0.5e-3
 }
@@ -499,6 +506,9 @@ namespace eval fit {
         dca {square 0.3 0.1}
         vfb {linear -0.5 0.1}
         va  {log 0.3 0.2}
+        dcf {square 0.3 0.1}
+        vgf {linear 1.0 0.1}
+        vwf {log 0.15 0.2}
     }
     variable drain_parameters {
         cd0 {log 0.5 0.2}
@@ -517,7 +527,8 @@ proc fit::sigmoid {x} {
 # Gate capacitance of the model at a gate voltage, drain held
 proc fit::gate_capacitance {parameters vth gate} {
     dict with parameters {}
-    expr {$cg0 + $dcg * [sigmoid [expr {($gate - $vth) / $vs}]] + $dca * [sigmoid [expr {($vfb - $gate) / $va}]] + $cgd}
+    expr {$cg0 + $dcg * [sigmoid [expr {($gate - $vth) / $vs}]] + $dca * [sigmoid [expr {($vfb - $gate) / $va}]]
+        - $dcf * [sigmoid [expr {($gate - $vgf) / $vwf}]] + $cgd}
 }
 
 # Drain capacitance of the model at a drain voltage, gate held
@@ -532,6 +543,13 @@ proc fit::drain_capacitance {parameters drain} {
 proc fit::charge_objective {which free kinds parameters vth points args} {
     foreach name $free kind $kinds value $args {
         dict set parameters $name [from_search $kind $value]
+    }
+
+    # keep every transition at least 50 mV wide, or the charge becomes a step that ngspice cannot follow
+    foreach name {vs va vwf vdw} {
+        if {[dict exists $parameters $name] && [dict get $parameters $name] < 0.05} {
+            return 1e6
+        }
     }
     set sum 0.0
     foreach {voltage measured} $points {
@@ -596,7 +614,7 @@ proc fit::fit_charges {gate_points drain_points rest vth {label cell}} {
     # back to farads
     set result {}
     foreach {name value} $parameters {
-        if {$name in {cg0 dcg dca cd0 dcd cgd}} {
+        if {$name in {cg0 dcg dca dcf cd0 dcd cgd}} {
             set value [expr {$value * 1e-12}]
         }
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
@@ -762,6 +780,265 @@ proc fit::ac_points {rest vdd} {
     return $points
 }
 
+# Transconductance and input conductance of every cell at 2.4 GHz against its gate, drain at
+# the supply
+# Returns cell -> list of {current delay gm conductance}: the transconductance's phase lag gives
+# the delay of a single pole, gm is its value at low frequency, and conductance is the input
+# conductance above the first gate voltage, where the cell is off. Points where the cell
+# barely conducts or the lag passes 60 deg say nothing about the channel and are left out.
+proc fit::delay_sweep {directory settings {core kowhai_core}} {
+    variable cells
+    variable frequency
+    variable groups
+    variable delay_gates
+    set vdd [dict get $settings vdd]
+    set lines [list "delay: transconductance of each cell at 2.4 GHz"]
+    set lines [concat $lines [fixture $settings $core]]
+    foreach {cell info} $cells {
+        lappend lines "vgate_$cell [dict get $info gate] 0 dc 0 ac 0"
+        lappend lines "vdrain_$cell [dict get $info drain] 0 dc $vdd ac 0"
+    }
+    lappend lines ".control" "set num_threads=1"
+    set names {}
+    set k 0
+    foreach gate $delay_gates {
+        foreach group $groups {
+            foreach {cell info} $cells {
+                lappend lines "alter vgate_$cell dc = [expr {$cell in $group ? $gate : 0.0}]"
+            }
+            lappend lines "op"
+            foreach cell $group {
+                lappend lines "let idc = -i(vdrain_$cell)" "echo \"${cell}_${k}_idc = \$&idc\""
+            }
+            foreach cell $group {
+                lappend lines "alter vgate_$cell ac = 1"
+            }
+            lappend lines "ac lin 1 $frequency $frequency"
+            foreach cell $group {
+                lappend lines "let y21 = -i(vdrain_$cell)" "let gre = real(y21)" "let gim = imag(y21)"
+                lappend lines "let ginput = real(-i(vgate_$cell))"
+                lappend lines "echo \"${cell}_${k}_gre = \$&gre\"" "echo \"${cell}_${k}_gim = \$&gim\""
+                lappend lines "echo \"${cell}_${k}_gin = \$&ginput\""
+                lappend lines "alter vgate_$cell ac = 0"
+                lappend names ${cell}_${k}_idc ${cell}_${k}_gre ${cell}_${k}_gim ${cell}_${k}_gin
+            }
+        }
+        incr k
+    }
+    lappend lines ".endc" ".end"
+    set values [values [simulate $directory delay_$core $lines] [string tolower $names] "the delay sweep of $core"]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set result {}
+    foreach {cell info} $cells {
+        dict set result $cell {}
+        set off [dict get $values ${cell}_0_gin]
+        for {set k 1} {$k < [llength $delay_gates]} {incr k} {
+            set current [dict get $values ${cell}_${k}_idc]
+            set real [dict get $values ${cell}_${k}_gre]
+            set imaginary [dict get $values ${cell}_${k}_gim]
+            if {$current > 0.5e-3 && $real > 1e-3 && -$imaginary < $real * tan(acos(-1) / 3.0)} {
+                set lag [expr {-$imaginary / $real}]
+                dict lappend result $cell [list $current [expr {$lag / $omega}] [expr {$real * (1.0 + $lag * $lag)}] \
+                    [expr {[dict get $values ${cell}_${k}_gin] - $off}]]
+            }
+        }
+    }
+    return $result
+}
+
+# Fit the delay tinf + tcur / (i + idel) to {current delay} points by least squares
+# Returns a dict of tinf and tcur, each held at zero or above.
+proc fit::fit_delay {points idel {label cell}} {
+    if {[llength $points] < 3} {
+        error "$label: only [llength $points] points for the channel delay"
+    }
+    set n 0.0
+    set su 0.0
+    set st 0.0
+    set suu 0.0
+    set sut 0.0
+    foreach point $points {
+        lassign $point current delay
+        set u [expr {1.0 / ($current + $idel)}]
+        set n [expr {$n + 1}]
+        set su [expr {$su + $u}]
+        set st [expr {$st + $delay}]
+        set suu [expr {$suu + $u * $u}]
+        set sut [expr {$sut + $u * $delay}]
+    }
+    set determinant [expr {$n * $suu - $su * $su}]
+    if {$determinant <= 0} {
+        error "$label: the channel delay points do not spread over current"
+    }
+    set tcur [expr {($n * $sut - $su * $st) / $determinant}]
+    set tinf [expr {($st - $tcur * $su) / $n}]
+    if {$tcur < 0} {
+        set tcur 0.0
+        set tinf [expr {$st / $n}]
+    }
+    if {$tinf < 0} {
+        set tinf 0.0
+        set tcur [expr {$sut / $suu}]
+    }
+    say [format "%s: channel delay %.1f ps plus %.3g ps A over the current" $label [expr {$tinf * 1e12}] [expr {$tcur * 1e12}]]
+
+    # Miller charge from the input conductance, G = w^2 Cm tau / (1 + (w tau)^2) with
+    # Cm = kmil gm / (2 sqrt(i + imil)), by least squares through zero
+    variable frequency
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach point $points {
+        lassign $point current delay gm conductance
+        set delay [expr {$tinf + $tcur / ($current + $idel)}]
+        set x [expr {$omega * $omega * $delay / (1.0 + ($omega * $delay) ** 2) * $gm / (2.0 * sqrt($current + $idel))}]
+        set sxy [expr {$sxy + $x * $conductance}]
+        set sxx [expr {$sxx + $x * $x}]
+    }
+    set kmil [expr {max(0.0, $sxy / $sxx)}]
+    say [format "%s: Miller charge %.3g C per root ampere" $label $kmil]
+    return [dict create tinf $tinf tcur $tcur idel $idel kmil $kmil imil $idel]
+}
+
+# Input conductance of every cell at rest, gates on their feeds through a blocking capacitor
+# and drains at the supply, at the frequencies of the loss fit
+# Returns cell -> list of conductances in siemens, one a frequency.
+proc fit::loss_sweep {directory settings {core kowhai_core} {loader {}}} {
+    variable cells
+    variable loss_frequencies
+    set lines [list "loss: input conductance of each cell at rest"]
+    set lines [concat $lines [fixture $settings $core]]
+    foreach {cell info} $cells {
+        lappend lines "cblock_$cell [dict get $info gate] source_$cell 100n"
+        lappend lines "vsource_$cell source_$cell 0 dc 0 ac 0"
+        lappend lines "vdrain_$cell [dict get $info drain] 0 [dict get $settings vdd]"
+    }
+    lappend lines ".control" {*}$loader "set num_threads=1"
+    set names {}
+    foreach {cell info} $cells {
+        lappend lines "alter vsource_$cell ac = 1"
+        set k 0
+        foreach hertz $loss_frequencies {
+            lappend lines "ac lin 1 $hertz $hertz" "let ginput = real(-i(vsource_$cell))" "echo \"${cell}_${k}_gin = \$&ginput\""
+            lappend names ${cell}_${k}_gin
+            incr k
+        }
+        lappend lines "alter vsource_$cell ac = 0"
+    }
+    lappend lines ".endc" ".end"
+    set values [values [simulate $directory loss_$core $lines] [string tolower $names] "the loss sweep of $core"]
+    set result {}
+    foreach {cell info} $cells {
+        set list {}
+        for {set k 0} {$k < [llength $loss_frequencies]} {incr k} {
+            lappend list [dict get $values ${cell}_${k}_gin]
+        }
+        dict set result $cell $list
+    }
+    return $result
+}
+
+# Fit a capacitor and resistor in series, gate to source, to the input conductance that the
+# model lacks at the lowest, middle and highest loss frequency
+# G = w C x / (1 + x^2) with x = w R C. The ratio of the conductances at the ends of the band
+# gives x, and the middle conductance gives C. Returns closs, rloss and the capacitance that
+# the branch adds at the middle frequency.
+proc fit::fit_loss {missing {label cell}} {
+    variable loss_frequencies
+    lassign $loss_frequencies low middle high
+    lassign $missing g_low g_middle g_high
+    set pi [expr {acos(-1)}]
+    if {$g_middle <= 0 || $g_low <= 0 || $g_high <= 0} {
+        say [format "%s: no input conductance is missing (%.3g, %.3g, %.3g S)" $label $g_low $g_middle $g_high]
+        return [dict create closs 0.0 rloss 1.0 added 0.0]
+    }
+
+    # solve (1 + (wl x)^2) / (1 + (wh x)^2) = ratio (wl / wh)^2 for x at the low frequency
+    set ratio [expr {($g_high / $g_low) * ($low / $high) ** 2}]
+    set spread [expr {($high / $low) ** 2}]
+    if {$ratio >= 1.0} {
+        set a 0.1
+    } elseif {$ratio <= 1.0 / $spread * 1.01} {
+        set a 10.0
+    } else {
+        set a [expr {sqrt((1.0 - $ratio) / ($ratio * $spread - 1.0))}]
+        set a [expr {min(10.0, max(0.1, $a))}]
+    }
+    set omega [expr {2.0 * $pi * $middle}]
+    set x [expr {$a * $middle / $low}]
+    set capacitance [expr {$g_middle * (1.0 + $x * $x) / ($omega * $x)}]
+    set resistance [expr {$x / ($omega * $capacitance)}]
+    set added [expr {$capacitance / (1.0 + $x * $x)}]
+    say [format "%s: lossy gate share %.3g pF through %.1f ohm, %.3g pF at %.2g GHz" $label \
+        [expr {$capacitance * 1e12}] $resistance [expr {$added * 1e12}] [expr {$middle / 1e9}]]
+    return [dict create closs $capacitance rloss $resistance added $added]
+}
+
+# Drain capacitance that the channel delay adds at 2.4 GHz, at a gate and drain voltage
+# The delayed output conductance gds / (1 + j w tau) reads as -gds tau / (1 + (w tau)^2).
+proc fit::lag_capacitance {parameters ut gate drain} {
+    variable frequency
+    if {![dict exists $parameters tinf]} {
+        return 0.0
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set step 1e-3
+    set magnitude [expr {abs([current $parameters $ut $gate $drain])}]
+    set gds [expr {([current $parameters $ut $gate [expr {$drain + $step}]] - [current $parameters $ut $gate [expr {$drain - $step}]]) / (2.0 * $step)}]
+    set delay [expr {[dict get $parameters tinf] + [dict get $parameters tcur] / ($magnitude + [dict get $parameters idel])}]
+    expr {-$gds * $delay / (1.0 + ($omega * $delay) ** 2)}
+}
+
+# Gate capacitance that the Miller charge adds at 2.4 GHz, at a gate and drain voltage
+proc fit::miller_capacitance {parameters ut gate drain} {
+    variable frequency
+    if {![dict exists $parameters kmil]} {
+        return 0.0
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set step 1e-3
+    set current [current $parameters $ut $gate $drain]
+    set gm [expr {([current $parameters $ut [expr {$gate + $step}] $drain] - [current $parameters $ut [expr {$gate - $step}] $drain]) / (2.0 * $step)}]
+    set magnitude [expr {abs($current)}]
+    set delay [expr {[dict get $parameters tinf] + [dict get $parameters tcur] / ($magnitude + [dict get $parameters idel])}]
+    set miller [expr {[dict get $parameters kmil] * $gm / (2.0 * sqrt($magnitude + [dict get $parameters imil]))}]
+    expr {$miller / (1.0 + ($omega * $delay) ** 2)}
+}
+
+# Fit the rise of the gate-drain capacitance below the knee, cgd(v) = c + cgk s((vdg - v) / wdg)
+# with s the logistic function, to {drain cgd ...} in farads, keeping the value at the rest
+# drain voltage. Returns cgd, cgk, vdg and wdg.
+proc fit::fit_gate_drain {points rest_drain rest_cgd {label cell}} {
+    set scaled {}
+    foreach {drain capacitance} $points {
+        lappend scaled $drain [expr {$capacitance * 1e12}]
+    }
+    set rest [expr {$rest_cgd * 1e12}]
+    set result [math::optimize::nelderMead [list fit::gate_drain_objective $scaled $rest_drain $rest] \
+        [list [expr {sqrt(0.1)}] 1.0 [expr {log(0.2)}]] -scale {0.1 0.1 0.2} -maxiter 1500 -ftol 1e-14]
+    lassign [dict get $result x] root vdg width
+    set cgk [expr {$root * $root}]
+    set wdg [expr {max(0.05, exp($width))}]
+    set cgd [expr {$rest - $cgk * [sigmoid [expr {($vdg - $rest_drain) / $wdg}]]}]
+    say [format "%s: gate-drain capacitance %.3g pF, %.3g pF more below %.2f V" $label $cgd $cgk $vdg]
+    return [dict create cgd [expr {$cgd * 1e-12}] cgk [expr {$cgk * 1e-12}] vdg $vdg wdg $wdg]
+}
+
+proc fit::gate_drain_objective {points rest_drain rest root vdg width} {
+    set cgk [expr {$root * $root}]
+    set wdg [expr {exp($width)}]
+    if {$wdg < 0.05} {
+        return 1e6
+    }
+    set base [expr {$rest - $cgk * [sigmoid [expr {($vdg - $rest_drain) / $wdg}]]}]
+    set sum 0.0
+    foreach {drain measured} $points {
+        set model [expr {$base + $cgk * [sigmoid [expr {($vdg - $drain) / $wdg}]]}]
+        set sum [expr {$sum + ($model - $measured) ** 2}]
+    }
+    expr {$sum / ([llength $points] / 2)}
+}
+
 # Fit the model at this corner and write its cards and netlist into a folder
 # Returns a dict: netlist (path of the model netlist), loader (control lines that a deck
 # needs before its circuit), rest (rest voltages of the extracted core) and, for each cell
@@ -783,6 +1060,7 @@ proc fit::run {directory} {
     set table [dc_sweep $directory $settings $rest]
     set points [ac_points $rest $vdd]
     set extracted [ac_sweep $directory $settings $points]
+    set delays [delay_sweep $directory $settings]
 
     # the rest of the core around cells that carry nothing, to take its share out
     set empty {}
@@ -800,14 +1078,24 @@ proc fit::run {directory} {
         set error [error_pct $current [thermal $temp] [dict get $table $cell]]
         say [format "%s: drain current within %.2f%% weighted RMS" $cell $error]
 
+        # channel delay and Miller charge
+        variable delay_current
+        set delay [fit_delay [dict get $delays $cell] $delay_current $cell]
+        set ut [thermal $temp]
+
         # capacitances of the cell alone: gate sweep, drain sweep and rest
+        # The shares of the Miller charge and the channel delay are taken out, since the
+        # gate and drain charges are fitted to the rest.
         set gate_points {}
         set drain_points {}
+        set gate_drain_points {}
         set index 0
         foreach own [dict get $extracted $cell] other [dict get $surround $cell] {
             lassign $own gate drain cgg cgd cdd
-            set alone [list $gate $drain [expr {$cgg - [lindex $other 2]}] [expr {$cgd - [lindex $other 3]}] \
-                [expr {$cdd - [lindex $other 4]}]]
+            set miller [miller_capacitance [dict merge $current $delay] $ut $gate $drain]
+            set lag [lag_capacitance [dict merge $current $delay] $ut $gate $drain]
+            set alone [list $gate $drain [expr {$cgg - [lindex $other 2] - $miller}] [expr {$cgd - [lindex $other 3]}] \
+                [expr {$cdd - [lindex $other 4] - $lag}]]
             if {$index == 0} {
                 set rest_point $alone
                 lappend gate_points $gate [lindex $alone 2]
@@ -816,14 +1104,30 @@ proc fit::run {directory} {
                 lappend gate_points $gate [lindex $alone 2]
             } else {
                 lappend drain_points $drain [lindex $alone 4]
+                lappend gate_drain_points $drain [lindex $alone 3]
             }
             incr index
         }
         set charges [fit_charges $gate_points $drain_points $rest_point [dict get $current vth] $cell]
-        set parameters [dict merge $current $charges]
+        set gate_drain [fit_gate_drain $gate_drain_points [lindex $rest_point 1] [lindex $rest_point 3] $cell]
+        set parameters [dict merge $current $charges $delay $gate_drain]
         dict set cards $cell $parameters
         dict set result cells $cell [dict create parameters $parameters fit_error_pct $error width_um $width \
             card [file join $directory ${cell}_cell.model]]
+    }
+    # lossy share of each gate: what the model still lacks against the transistors at rest
+    set netlist [write_model $directory $cards]
+    set transistors [loss_sweep $directory $settings]
+    set modelled [loss_sweep $directory [dict replace $settings includes [list $netlist]] kowhai_core_model $loader]
+    foreach {cell info} $cells {
+        set missing [lmap a [dict get $transistors $cell] b [dict get $modelled $cell] {expr {$a - $b}}]
+        set loss [fit_loss $missing $cell]
+        set parameters [dict get $cards $cell]
+        dict set parameters cg0 [expr {[dict get $parameters cg0] - [dict get $loss added]}]
+        dict set parameters closs [dict get $loss closs]
+        dict set parameters rloss [dict get $loss rloss]
+        dict set cards $cell $parameters
+        dict set result cells $cell parameters $parameters
     }
     dict set result netlist [write_model $directory $cards]
     say "wrote [dict get $result netlist]"

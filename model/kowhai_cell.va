@@ -6,6 +6,7 @@
 module kowhai_cell(d, g, s);
     inout d, g, s;
     electrical d, g, s;
+    electrical lag, loss;
 
     // channel of the lower device
     parameter real vth = 0.7;
@@ -31,6 +32,9 @@ module kowhai_cell(d, g, s);
     parameter real dca = 0.0;
     parameter real vfb = -0.5;
     parameter real va = 0.2 from (0:inf);
+    parameter real dcf = 0.0;
+    parameter real vgf = 1.0;
+    parameter real vwf = 0.15 from (0:inf);
 
     // drain charge
     parameter real cd0 = 0.0;
@@ -40,9 +44,26 @@ module kowhai_cell(d, g, s);
     parameter real vdk = 1.0;
     parameter real vdw = 0.2 from (0:inf);
     parameter real cgd = 0.0;
+    parameter real cgk = 0.0 from [0:inf);
+    parameter real vdg = 1.0;
+    parameter real wdg = 0.2 from (0:inf);
+
+    // channel delay through the cascode's middle node, shorter at high current
+    parameter real tinf = 0.0 from [0:inf);
+    parameter real tcur = 0.0 from [0:inf);
+    parameter real idel = 1e-4 from (0:inf);
+    parameter real rdel = 100.0 from (0:inf);
+
+    // gate charge that follows the delayed current through the middle node (Miller)
+    parameter real kmil = 0.0 from [0:inf);
+    parameter real imil = 1e-4 from (0:inf);
+
+    // lossy share of the gate capacitance, through the middle node to the source
+    parameter real closs = 0.0 from [0:inf);
+    parameter real rloss = 1.0 from (0:inf);
 
     real ut, slope, vgs, vds, vx, drive, vf, vr, ich, iu, ic, gain;
-    real qg, qd, vlow, clow;
+    real qg, qd, vlow, clow, idrain, delayed, qlag, qmil;
 
     analog function real softplus;
         input x;
@@ -74,10 +95,27 @@ module kowhai_cell(d, g, s);
 
         // output conductance and impact ionisation
         gain = 1 + lambda * vds + alpha * (1 + kii * ic / imax) * exp(vds / vii);
-        I(d, s) <+ ic * gain;
+        idrain = ic * gain;
 
-        // gate charge: channel above threshold, accumulation below flat band
-        qg = cg0 * vgs + dcg * vs * softplus((vgs - vth) / vs) - dca * va * softplus((vfb - vgs) / va);
+        // delayed drain current on the internal node lag, in volts of rdel times amperes
+        // Its charge grows as tinf + tcur / (|i| + idel) per ampere, so the delay falls with current.
+        delayed = V(lag) / rdel;
+        qlag = tinf * delayed + tcur * ln(1 + abs(delayed) / idel) * (delayed >= 0 ? 1 : -1);
+        I(lag) <+ delayed - idrain;
+        I(lag) <+ ddt(qlag);
+        I(d, s) <+ delayed;
+
+        // the middle node falls as the root of the current, and the lower device's
+        // gate-drain capacitance carries that swing to the gate
+        qmil = kmil * (sqrt(abs(delayed) + imil) - sqrt(imil));
+        I(g, s) <+ ddt(qmil);
+        I(g, loss) <+ ddt(closs * V(g, loss));
+        I(loss, s) <+ V(loss, s) / rloss;
+
+        // gate charge: channel above threshold, accumulation below flat band, and the fall
+        // at high drive, where the lower device leaves saturation under the cascode
+        qg = cg0 * vgs + dcg * vs * softplus((vgs - vth) / vs) - dca * va * softplus((vfb - vgs) / va)
+            - dcf * vwf * softplus((vgs - vgf) / vwf);
         I(g, s) <+ ddt(qg);
 
         // drain charge: junctions, and the middle node below the cascode knee
@@ -92,6 +130,7 @@ module kowhai_cell(d, g, s);
         qd = qd - dcd * vdw * softplus((vdk - vds) / vdw);
         I(d, s) <+ ddt(qd);
 
-        I(g, d) <+ ddt(cgd * V(g, d));
+        // gate-drain charge, larger below the knee, where the cascode no longer screens the gate
+        I(g, d) <+ ddt((cgd + cgk * 0.5 * (1 + tanh((vdg - vds) / (2 * wdg)))) * V(g, d));
     end
 endmodule
