@@ -37,4 +37,10 @@ xfeed_m vrep_m g_m vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p1 gbias_p1 g_p1 vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p2 gbias_p2 g_p2 vss sky130_fd_pr__res_high_po W=5.73 L=4.3 mult=1 m=1
 
+* cascode gate decoupling
+* 21 pF, with bias_gen's 9 pF, holds vcas_m within 0.1 V peak to peak at P_rated + 3 dB at ff_cold.
+xcdec_vcas_m vcas_m vss sky130_fd_pr__cap_mim_m3_1 W=34 L=155 MF=2 m=2
+* 62 pF, with bias_gen's 47 pF, does the same for vcas_p, in a row that brings the core to 0.114 mm2.
+xcdec_vcas_p vcas_p vss sky130_fd_pr__cap_mim_m3_1 W=39.5 L=155 MF=5 m=5
+
 .ends kowhai_core
