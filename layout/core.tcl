@@ -54,7 +54,7 @@ dict set sizes dac2.unit        {model nfet_01v8 w 5 l 0.5 nf 20}
 dict set sizes dac2.reference   {model nfet_01v8 w 4.65 l 0.5 nf 4}
 dict set sizes dac2.switch      {model nfet_01v8 w 8 l 0.15}
 dict set sizes dac2.level_shift {model res_high_po_1p41 w 1.41 l 8.5 units 4 dummies 1}
-dict set sizes dac2.capacitor   {side 32 count 1}
+dict set sizes dac2.capacitor   {side 32 count 2}                                   ;# against the RF on gbias_p2
 dict set sizes dac2.array       {per_row 6 dummies 1}
 
 # Unit sources of a DAC, each drawn as its own device, with the reference among them

@@ -22,8 +22,10 @@ xrep_p2 vrep_p2 ibias_p2 vcas_p vdd vss replica w=15 nf=3 wu=7.5 nfu=1 wf=100 nf
 xdac1 vrep_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac nr=4 wref=24.4 nfref=5
 + wunit=80 nfunit=16 wsw=6 ncap=1
 * peak-2: 54 uA units, a 0.52 V shift at code 8 puts the gate near 0.16 V
+* Two MIM units on gbias_p2 keep its RF ripple lower, in place of a longer feed, because a feed
+* near 400 ohm takes bias_settle past 20 ns at ss_cold.
 xdac2 vrep_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac nr=4 wref=18.6
-+ wunit=100 nfunit=20 wsw=8 ncap=1
++ wunit=100 nfunit=20 wsw=8 ncap=2
 
 * main replica loop
 * Hold 130 uA in the main's follower and put the loop's dominant pole on ibias_m (2.9 pF),
