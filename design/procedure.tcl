@@ -7,6 +7,9 @@ namespace eval procedure {
     variable k2 0.333
 
     # Product figures
+    # The combiner is centred at 2.3 GHz, where the back-off efficiency at 2.2 GHz with the low MIM
+    # corner (ff) and at 2.6 GHz with the high one (ss) are about equal. Moving the centre up costs
+    # ff at 2.2 GHz more than it gives ss at 2.6 GHz.
     variable product [dict create \
         power_dbm 24.27 swing 2.35 load 50.0 \
         rating_hz 2.4e9 centre_hz 2.3e9 coil_q 15.0 \
@@ -332,6 +335,12 @@ proc procedure::design {settings} {
         dict set band $frequency [dict create psat_dbm none efficiency_peak none \
             efficiency_backoff [expr {[dict get $back output] / [dict get $back delivered]}]]
 
+        # Take the back-off efficiency at both capacitor corners, which shift the band each way
+        foreach {corner scale} [list low [expr {1.0 - $cap_spread}] high [expr {1.0 + $cap_spread}]] {
+            set back [backoff $parts $drain_f $load $frequency $coil_q $rating_hz $scale]
+            dict set band $frequency efficiency_backoff_$corner [expr {[dict get $back output] / [dict get $back delivered]}]
+        }
+
         # Far off centre the fixed phases can leave a drain that no current brings to the swing
         if {[catch {peak $parts $drain_f $load $frequency $coil_q $rating_hz 1.0 $swing} full]} {
             dict set band $frequency reason $full
@@ -384,7 +393,7 @@ proc procedure::report {settings result} {
         }
     }
 
-    puts "\n# band, nominal capacitors"
+    puts "\n# band, nominal capacitors, and back-off at both capacitor corners"
     dict for {frequency figures} [dict get $result band] {
         set ghz [string map {. p} [format %.1f [expr {$frequency / 1e9}]]]
         if {[dict exists $figures reason]} {
@@ -394,6 +403,9 @@ proc procedure::report {settings result} {
             puts [format "efficiency_peak_%s_pct = %.3g" $ghz [expr {100 * [dict get $figures efficiency_peak]}]]
         }
         puts [format "efficiency_backoff_%s_pct = %.3g" $ghz [expr {100 * [dict get $figures efficiency_backoff]}]]
+        foreach corner {low high} {
+            puts [format "efficiency_backoff_%s_%s_pct = %.3g" $corner $ghz [expr {100 * [dict get $figures efficiency_backoff_$corner]}]]
+        }
         if {[dict exists $figures reason]} {
             puts "psat_${ghz}_dbm = none"
         } else {
