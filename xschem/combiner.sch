@@ -6,6 +6,7 @@ S {}
 E {}
 T {Lumped high-pass Doherty combiner: series C of each line, node coils from the drain rails} -120 -480 0 0 0.35 0.35 {}
 T {Values from design/procedure.tcl at 2.3 GHz, drain capacitance of the extracted core absorbed} -120 -450 0 0 0.25 0.25 {}
+T {Centred at 2.3 GHz for equal back-off efficiency at 2.2 GHz (low MIM) and 2.6 GHz (high MIM)} -120 -425 0 0 0.25 0.25 {}
 N -120 -200 0 -200 {lab=d_m}
 N 0 -200 170 -200 {lab=d_m}
 N 230 -200 400 -200 {lab=rf_out}
@@ -40,7 +41,7 @@ C {devices/iopin.sym} 520 0 0 0 {name=p7 lab=rf_out}
 C {devices/iopin.sym} -120 320 0 1 {name=p8 lab=vss}
 N 200 -40 200 0 {lab=d_p2}
 C {coil.sym} 0 -260 0 0 {name=L1 L=5.083n}
-T {L1: Z14 line end, 0.37 pF of main drain} 20 -280 0 0 0.2 0.2 {}
+T {L1: Z14 line end, 0.36 pF of main drain} 20 -280 0 0 0.2 0.2 {}
 C {coil.sym} 0 60 0 0 {name=L2 L=3.491n}
 T {L2: Z23 line end, 0.63 pF of peak-1 drain} -150 40 0 0 0.2 0.2 {}
 C {coil.sym} 200 60 0 0 {name=L3 L=1.642n}
