@@ -143,6 +143,11 @@ foreach row $rows {
         append status ", pending"
     }
     set from [expr {[dict exists $sources $name] ? [join [lmap netlist [lsort -unique [dict get $sources $name]] {source_name $netlist}] ", "] : ""}]
+    # the model and fit benches put kowhai_cell in place of the extracted cells
+    switch -glob -- [dict get $row figure] {
+        model.* { if {$from ne ""} { set from "model, other blocks schematic" } }
+        fit.* { if {$from ne ""} { set from "model against extracted core" } }
+    }
     lappend table "| $name | [dict get $row figure] | [limit $row] | $unit | [join $cells { | }] | $from | $status |"
 }
 

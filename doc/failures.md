@@ -328,3 +328,73 @@ falls faster with the crest than it rises with the width. Within the architectur
 drive for every corner, gate biases set by a current DAC to ground, nfet_01v8 at L 0.15) no
 width or swing meets onset2 at ff_hot, and the sizes that come closest leave ss_hot at or below
 17.2 dBm with no margin for the input path.
+
+## Quasi-static cell model 1.8 dB optimistic
+
+The first form of kowhai_cell, fitted to DC tables and to the capacitances at 2.4 GHz, gave
+22.09 dBm and 34.5% at 12 dB back-off at tt, against 20.26 dBm and 29.3% from the transistors
+(model bench, extracted core). Y parameters of the extracted cells showed what it lacked: the
+transconductance lags by 32 deg at the main's idle and by 9 to 12 deg at full current, because
+the channel current reaches the drain through the cascode's middle node, and peak-2's gate
+carries 5.9 mS of loss at rest through the same node. Each term below was added to the model
+and fitted from the Y parameters, and the model bench was run again at tt:
+
+| Model | Psat (dBm) | DE at 12 dB back-off (%) | Psat error (dB) | DE error (points) |
+|---|---|---|---|---|
+| Quasi-static first form | 22.09 | 34.48 | 1.82 | 5.14 |
+| Channel delay, falling with current | 21.83 | 31.60 | 1.56 | 2.26 |
+| Miller charge through the middle node | 21.79 | 31.39 | 1.53 | 2.05 |
+| Lossy share of the gate capacitance | 21.34 | 30.60 | 1.08 | 1.26 |
+| Gate capacitance falling above 1 V | 21.25 | 30.36 | 0.99 | 1.02 |
+| Gate-drain capacitance below the knee | 21.24 | 29.91 | 0.97 | 0.57 |
+
+The drain efficiency now agrees within 0.6 points, but Psat stays about 1 dB high, so the own
+row psat_error (0.3 dB) is missed. At P_rated the model's gates swing 3 to 6% more than the
+transistors' and its rail currents are 9 to 14% higher, so the rest lies in the current near the
+knee at full drive, where a three-terminal cell cannot follow the middle node. A model with
+the middle node as a node of its own, and the upper device sized from its own width, is the
+next step.
+
+## Cell model's fit error and beta spread
+
+The weighted RMS current error of the worst cell (peak-2) is 2.9 to 3.7% against the own row's
+3%, and the fitted beta per um spreads by 8 to 107% against 20%. Ten forms and fitting orders
+were tried on the fit bench's own DC tables, among them an exact series limit in place of the
+soft cascode limit, a free theta as velocity saturation, beta fitted first and frozen, the
+middle node's drop fed into DIBL, and more restarts of the search. None met either row at
+every corner. The data spreads before any fit: the steepest slope of the root of the current
+per um against the gate, at 3 V of drain, differs by 19 to 99% between the cells, whose
+upper-to-lower width ratios are 1.875, 1.5 and 0.5. At 0.05 V of drain, where the cascode has
+no say, the cells agree within 6%. Both rows stay in signoff/pending. The same model with the
+middle node as its own node would give a beta of the lower device alone.
+
+## Fitter's DC sweep needing gmin steps
+
+The first DC sweep of the three cells kept bias_gen and the replica loops in the circuit, and
+every point needed gmin stepping, 40 to 60 s a sweep at ss_cold and ff_hot. The sweep now holds
+every bias port of the core at its rest voltage from an operating point with bias_gen, which
+changes nothing for the cells because no DC current flows into the cascode gates, and it takes
+1 to 6 s.
+
+## Peak-1's drain capacitance read 4% low
+
+Exciting the three drains at once read peak-1's drain at 577.7 fF against 600.5 fF, because
+peak-1 and peak-2 share vcas_p and each one's drain moved the other's cascode gate. The fitter
+now excites peak-1 and peak-2 in turn.
+
+## Transitions of the fitted charges collapsing to steps
+
+The first fit of the gate capacitance's fall above 1 V drove its width to zero at peak-2, and
+ngspice failed on the model. An unbounded grading exponent of the drain charge had also
+crashed ngspice at ss_hot. Every transition of a charge is now held at 50 mV or wider, and the
+grading exponent between 0 and 0.95.
+
+## Main drain capacitance shifted by the channel delay
+
+With the channel delay in the model, the drain bench reads the main's drain at 311.1 fF against
+321.5 fF (3.2%, own row cap_error at 2%), although the drain capacitance with the gate held is
+317.4 against 317.5 fF. In the drain bench the gate rests on its feed, and the drain reaches it
+through the gate-drain capacitance and back through the transconductance. The extracted cell's
+reverse transfer also has a real part (0.045 mS at rest) and its output conductance is
+negative at 2.4 GHz (-0.32 mS), and the model, whose delay sits in the forward path alone, has
+neither. The row is listed in signoff/pending.
