@@ -32,11 +32,6 @@ dict set sizes main.pull          {model res_high_po_0p35 w 0.35 l 4.3}
 dict set sizes main.compensation  {side 38 count 1}                                 ;# on ibias_m
 dict set sizes main.decoupling    {side 22 count 1}                                 ;# on vrep_m
 
-# Cascode gate decoupling, one row over the cells
-# A unit stays under 40 um wide, because the kit's deck flags a capm wider than that both ways.
-dict set sizes vcas_m.decoupling  {width 34 length 155 count 2}                     ;# 21 pF
-dict set sizes vcas_p.decoupling  {width 39.5 length 155 count 5}                   ;# 62 pF
-
 # Gate feeds
 dict set sizes main.feed        {model res_high_po_1p41 w 1.41 l 3.5}
 dict set sizes peak1.feed       {model res_high_po_1p41 w 1.41 l 3.5}
@@ -54,7 +49,7 @@ dict set sizes dac2.unit        {model nfet_01v8 w 5 l 0.5 nf 20}
 dict set sizes dac2.reference   {model nfet_01v8 w 4.65 l 0.5 nf 4}
 dict set sizes dac2.switch      {model nfet_01v8 w 8 l 0.15}
 dict set sizes dac2.level_shift {model res_high_po_1p41 w 1.41 l 8.5 units 4 dummies 1}
-dict set sizes dac2.capacitor   {side 32 count 2}                                   ;# against the RF on gbias_p2
+dict set sizes dac2.capacitor   {side 32 count 1}
 dict set sizes dac2.array       {per_row 6 dummies 1}
 
 # Unit sources of a DAC, each drawn as its own device, with the reference among them
@@ -347,19 +342,12 @@ proc resistor_array {spec x0 y0} {
 # Capacitors
 
 # Draw a row of count MIM units with its lower-left at x0, y0, the units' plates joined
-# A unit is a square of the given side, or width by length. The bottom plates stay on met3,
-# and the top plates meet on a met4 bar above the row, or below it.
+# The bottom plates stay on met3, and the top plates meet on a met4 bar above the row.
 # Returns the row's box and the y range of the bar.
-proc mim_array {spec x0 y0 {bar above}} {
-    if {[dict exists $spec side]} {
-        set width [dict get $spec side]
-        set length $width
-    } else {
-        set width [dict get $spec width]
-        set length [dict get $spec length]
-    }
+proc mim_array {spec x0 y0} {
+    set side [dict get $spec side]
     set count [dict get $spec count]
-    set cell [device cap_mim_m3_1 [list w $width l $length nx $count ny 1]]
+    set cell [device cap_mim_m3_1 [list w $side l $side nx $count ny 1]]
     set instance [place $cell 0 0]
     select cell $instance
     lassign [box values] bx0 by0 bx1 by1
@@ -369,21 +357,14 @@ proc mim_array {spec x0 y0 {bar above}} {
     set y1 [expr {$y0 + ($by1 - $by0) * 0.005}]
 
     # Join the units' bottom plates and top plates
-    set pitch [expr {$width + 3.06}]
+    set pitch [expr {$side + 3.06}]
     rect metal3 $x0 $y0 $x1 [expr {$y0 + 1.0}]
-    if {$bar eq "above"} {
-        set stub [list [expr {$y1 - 0.4}] [expr {$y1 + 1.0}]]
-        set bar_y [list [expr {$y1 + 0.5}] [expr {$y1 + 1.0}]]
-    } else {
-        set stub [list [expr {$y0 - 1.0}] [expr {$y0 + 1.0}]]
-        set bar_y [list [expr {$y0 - 1.0}] [expr {$y0 - 0.5}]]
-    }
     for {set i 0} {$i < $count} {incr i} {
-        set sx [expr {$x0 + 0.2 + $width * 0.5 - 0.26 + $i * $pitch}]
-        rect metal4 $sx [lindex $stub 0] [expr {$sx + 0.52}] [lindex $stub 1]
+        set stub [expr {$x0 + 0.2 + $side * 0.5 - 0.26 + $i * $pitch}]
+        rect metal4 $stub [expr {$y1 - 0.4}] [expr {$stub + 0.52}] [expr {$y1 + 1.0}]
     }
-    rect metal4 $x0 [lindex $bar_y 0] $x1 [lindex $bar_y 1]
-    return [list $x0 $y0 $x1 $y1 {*}$bar_y]
+    rect metal4 $x0 [expr {$y1 + 0.5}] $x1 [expr {$y1 + 1.0}]
+    return [list $x0 $y0 $x1 $y1 [expr {$y1 + 0.5}] [expr {$y1 + 1.0}]]
 }
 
 # Currents
@@ -961,73 +942,31 @@ proc dac_link {stack dac x dac_top stack_y} {
     return [list [expr {$gx - 0.5}] $dac_top [expr {$gx + 0.5}] [expr {$dac_top + 1.0}]]
 }
 
-# Draw the main's MIMs, the compensation beside the main at comp_x and the decoupling beside
-# peak-1 at cdec_x, cdec_y, their top bars out to the main's feed and vrep spines at stack_y
-# Their bottom plates run right to the vss spine at vss_x.
-proc main_mims {stack stack_y comp_x cdec_x cdec_y vss_x} {
+# Draw the main's MIMs with their bottom edge at y, their top bars up to the main's feed and vrep spines at stack_y
+proc main_mims {stack stack_y y} {
     global sizes
     lassign [dict get $stack feed] f0 f1
     lassign [dict get $stack vrep] r0 r1
+    set comp [dict get $sizes main.compensation]
+    set cdec [dict get $sizes main.decoupling]
+    lassign [mim_array $comp [expr {$f1 - [dict get $comp side] - 1.0}] $y] mx0 my0 mx1 my1 bar0 bar1
+    rect metal3 0 $y $mx0 [expr {$y + 1.0}]
+    lassign [mim_array $cdec [expr {$mx0 - 6.0 - [dict get $cdec side]}] $y] dx0 dy0 dx1 dy1 dbar0 dbar1
     set fx [expr {($f0 + $f1) * 0.5}]
-    set rx [expr {($r0 + $r1) * 0.5}]
     via_stack [expr {$fx - 0.3}] [expr {$stack_y + 0.1}] [expr {$fx + 0.3}] [expr {$stack_y + 0.7}]
+    rect metal4 [expr {$fx - 0.5}] $bar0 [expr {$fx + 0.5}] [expr {$stack_y + 0.8}]
+    set rx [expr {($r0 + $r1) * 0.5}]
     via_stack [expr {$rx - 0.3}] [expr {$stack_y + 0.1}] [expr {$rx + 0.3}] [expr {$stack_y + 0.7}]
-
-    # Take the compensation's bar left over the risers and down the main's right side
-    lassign [mim_array [dict get $sizes main.compensation] $comp_x $stack_y] mx0 my0 mx1 my1 bar0 bar1
-    rect metal4 [expr {$fx - 0.5}] $my1 $mx0 $bar1
-    rect metal4 [expr {$fx - 0.5}] [expr {$stack_y + 0.1}] [expr {$fx + 0.5}] $bar1
-    rect metal3 $mx1 $my0 $vss_x [expr {$my0 + 1.0}]
-
-    # Take the decoupling's bar up and left under the main to the vrep spine
-    lassign [mim_array [dict get $sizes main.decoupling] $cdec_x $cdec_y] dx0 dy0 dx1 dy1 dbar0 dbar1
-    set ry [expr {$stack_y - 3.0}]
-    rect metal4 $dx0 $dbar0 [expr {$dx0 + 1.0}] [expr {$ry + 0.5}]
-    rect metal4 [expr {$rx - 0.5}] [expr {$ry - 0.5}] [expr {$dx0 + 1.0}] [expr {$ry + 0.5}]
+    set ry [expr {$bar1 + 2.0}]
     rect metal4 [expr {$rx - 0.5}] [expr {$ry - 0.5}] [expr {$rx + 0.5}] [expr {$stack_y + 0.8}]
-    rect metal3 $dx1 $dy0 $vss_x [expr {$dy0 + 1.0}]
-    return [list $mx1 $dx1]
-}
-
-# Draw the cascode decoupling in one row from y over the bars, vcas_m's units over the main and
-# vcas_p's beside them, with their top bars under the row
-# vcas_m's bar drops onto the main's cascode spine at cas_m {x0 x1 y}, and vcas_p's bar onto
-# the vcas_p bar at cas_p {y0 y1} under every unit. The bottom plates meet on one met3 strip
-# from the left edge to the vss riser that ends at vss_x. Returns the row's top.
-proc cascode_mims {y cas_m cas_p vss_x} {
-    global sizes
-    set spec_m [dict get $sizes vcas_m.decoupling]
-    set spec_p [dict get $sizes vcas_p.decoupling]
-    lassign [mim_array $spec_m 2.5 $y below] mx0 my0 mx1 my1 mbar0 mbar1
-    lassign [mim_array $spec_p [expr {$mx1 + 3.0}] $y below] px0 py0 px1 py1 pbar0 pbar1
-
-    # Drop vcas_m's bar through a via stack onto the main's cascode spine
-    lassign $cas_m c0 c1 cy
-    set cx [expr {($c0 + $c1) * 0.5}]
-    rect metal1 $c0 [expr {$cy - 0.5}] $c1 [expr {$mbar0 - 0.2}]
-    via_stack [expr {$cx - 0.3}] [expr {$mbar0 - 1.2}] [expr {$cx + 0.3}] [expr {$mbar0 - 0.6}]
-    rect metal4 [expr {$cx - 0.5}] [expr {$mbar0 - 1.3}] [expr {$cx + 0.5}] $mbar1
-
-    # Drop vcas_p's bar under each unit onto the vcas_p bar
-    lassign $cas_p b0 b1
-    set pitch [expr {[dict get $spec_p width] + 3.06}]
-    for {set i 0} {$i < [dict get $spec_p count]} {incr i} {
-        set dx [expr {$px0 + 0.2 + [dict get $spec_p width] * 0.5 + $i * $pitch}]
-        via via3 [expr {$dx - 0.3}] [expr {$b0 + 0.2}] [expr {$dx + 0.3}] [expr {$b1 - 0.2}]
-        via via2 [expr {$dx - 0.3}] [expr {$b0 + 0.2}] [expr {$dx + 0.3}] [expr {$b1 - 0.2}]
-        rect metal4 [expr {$dx - 0.5}] $b0 [expr {$dx + 0.5}] $pbar1
-    }
-
-    # Join the bottom plates
-    rect metal3 0 $y $vss_x [expr {$y + 1.0}]
-    return [expr {max($my1, $py1)}]
+    rect metal4 [expr {$dx0 + 1.0}] [expr {$ry - 0.5}] [expr {$rx + 0.5}] [expr {$ry + 0.5}]
+    rect metal4 [expr {$dx0 + 1.0}] $dbar0 [expr {$dx0 + 2.0}] $ry
 }
 
 # Draw kowhai_core and write its GDS
-# The left column holds, from the bottom, DAC 1, peak-1 and the main, with the main's MIMs
-# beside them. The right column holds DAC 2 under peak-2. The cascode decoupling lies in one
-# row over both columns. The drains face the top edge (peak-1's runs out to the left edge), and
-# the DAC inputs lie on the bottom edge.
+# The left column holds, from the bottom, DAC 1, peak-1, the main's MIMs and the main. The
+# right column holds DAC 2 under peak-2. The drains face the top edge (peak-1's runs out to the
+# left edge), and the DAC inputs lie on the bottom edge.
 proc core {gds} {
     global sizes port_index
     set port_index 0
@@ -1046,19 +985,15 @@ proc core {gds} {
     load kowhai_core
 
     # Place the left column from the bottom
-    # The compensation MIM sits right of the main and peak-1's risers, and the decoupling MIM
-    # right of peak-1.
     set gap 8.0
-    set comp_x [expr {[dict get $info(main) width] + 6.0}]
-    set cdec_x [expr {[dict get $info(peak1) width] + 5.0}]
-    set left [expr {max([dict get $info(peak1) width], [dict get $info(dac1) width], \
-        $comp_x + [dict get $sizes main.compensation side] + 3.0, $cdec_x + [dict get $sizes main.decoupling side] + 3.0)}]
+    set left [expr {max([dict get $info(peak1) width], [dict get $info(dac1) width], [dict get $info(main) width] + 5.0)}]
     set x(peak1) 0
     set x(main) 0
     set dac_top(peak1) [dict get $info(dac1) height]
     set y(peak1) [expr {$dac_top(peak1) + $gap}]
     set peak1_top [expr {$y(peak1) + [dict get $info(peak1) height]}]
-    set y(main) [expr {$peak1_top + $gap}]
+    set mims_y [expr {$peak1_top + 5.0}]
+    set y(main) [expr {$mims_y + [dict get $sizes main.compensation side] + 6.0 + $gap}]
     place dac1 0 0
     place [dict get $info(peak1) cell] 0 $y(peak1)
     place [dict get $info(main) cell] 0 $y(main)
@@ -1077,15 +1012,17 @@ proc core {gds} {
         set label($name) [dac_link $info($name) $info($dac) $x($name) $dac_top($name) $y($name)]
     }
 
-    # Draw the main's MIMs beside it, their bottom plates out to peak-2's vss spine
-    set cdec_y [expr {$peak1_top - [dict get $sizes main.decoupling side] - 3.0}]
-    main_mims $info(main) $y(main) $comp_x $cdec_x $cdec_y [expr {$x(peak2) + 2.0}]
+    # Draw the main's MIMs under it
+    main_mims $info(main) $y(main) $mims_y
 
-    # Join each DAC's vss spine to its cell's, and the DAC buses along the bottom
+    # Join each DAC's vss spine to its cell's, the DAC buses along the bottom, and the main's
+    # MIMs to the main
     # Each cell's own current leaves through the vss pin on its bus, so the spines carry little.
+    # The main's vss is a piece of its own, because peak-1's drain bus runs out to the left edge.
     rect metal3 0 0 2.0 [expr {$y(peak1) + 1.0}]
     rect metal3 $x(peak2) 0 [expr {$x(peak2) + 2.0}] [expr {$y(peak2) + 1.0}]
     rect metal3 0 1.0 $right 3.0
+    rect metal3 0 $mims_y 2.0 [expr {$y(main) + 1.0}]
 
     # Bring peak-1's cascode and vdd up beside the main to the bars over the cells
     set top [expr {max($y(main) + [dict get $info(main) height], $y(peak2) + [dict get $info(peak2) height])}]
@@ -1114,7 +1051,6 @@ proc core {gds} {
         set c1 [expr {$x($name) + $c1}]
         if {$name eq "main"} {
             pin vcas_m metal1 $c0 [expr {$height - 0.5}] $c1 [expr {$cas_y + 1.0}]
-            set cas($name) [list $c0 $c1]
         } else {
             rect metal1 $c0 [expr {$height - 0.5}] $c1 [expr {$cas_y + 1.0}]
             via via1 [expr {$c0 + 0.2}] [expr {$cas_y + 0.2}] [expr {$c1 - 0.2}] [expr {$cas_y + 0.8}]
@@ -1129,17 +1065,6 @@ proc core {gds} {
     }
     pin vcas_p metal2 [lindex $cas(peak1) 0] $cas_y [lindex $cas(peak2) 1] [expr {$cas_y + 1.0}]
     pin vdd metal2 [lindex $vdd(main) 0] $vdd_y [lindex $vdd(peak2) 1] [expr {$vdd_y + 1.0}]
-
-    # Draw the cascode decoupling over the bars
-    # Its bottom plates return to the main's vss spine on the left and to a riser from peak-2's
-    # vss bus on the right, near the cells whose cascodes they hold.
-    lassign [dict get $info(peak2) vss] v0 v1 v2 v3
-    set vss_x [expr {$x(peak2) + $v2 + 2.5}]
-    set band_y [expr {$vdd_y + 2.5}]
-    cascode_mims $band_y [list {*}$cas(main) [expr {$cas_y + 1.0}]] [list $cas_y [expr {$cas_y + 1.0}]] $vss_x
-    rect metal3 0 $y(main) 2.0 [expr {$band_y + 1.0}]
-    rect metal3 [expr {$x(peak2) + $v2 - 1.0}] [expr {$y(peak2) + $v1}] $vss_x [expr {$y(peak2) + $v3}]
-    rect metal3 [expr {$vss_x - 2.0}] [expr {$y(peak2) + $v1}] $vss_x [expr {$band_y + 1.0}]
 
     # Label the gates, drains, buses, bias inputs and vrep nets of the cells
     foreach name {main peak1 peak2} suffix {m p1 p2} {

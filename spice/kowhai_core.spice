@@ -22,10 +22,8 @@ xrep_p2 vrep_p2 ibias_p2 vcas_p vdd vss replica w=15 nf=3 wu=7.5 nfu=1 wf=100 nf
 xdac1 vrep_p1 gbias_p1 idac1 trim1_3 trim1_2 trim1_1 trim1_0 vss trim_dac nr=4 wref=24.4 nfref=5
 + wunit=80 nfunit=16 wsw=6 ncap=1
 * peak-2: 54 uA units, a 0.52 V shift at code 8 puts the gate near 0.16 V
-* Two MIM units on gbias_p2 keep its RF ripple lower, in place of a longer feed, because a feed
-* near 400 ohm takes bias_settle past 20 ns at ss_cold.
 xdac2 vrep_p2 gbias_p2 idac2 trim2_3 trim2_2 trim2_1 trim2_0 vss trim_dac nr=4 wref=18.6
-+ wunit=100 nfunit=20 wsw=8 ncap=2
++ wunit=100 nfunit=20 wsw=8 ncap=1
 
 * main replica loop
 * Hold 130 uA in the main's follower and put the loop's dominant pole on ibias_m (2.9 pF),
@@ -38,11 +36,5 @@ xcdec_m vrep_m vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xfeed_m vrep_m g_m vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p1 gbias_p1 g_p1 vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
 xfeed_p2 gbias_p2 g_p2 vss sky130_fd_pr__res_high_po W=5.73 L=4.3 mult=1 m=1
-
-* cascode gate decoupling
-* 21 pF, with bias_gen's 9 pF, holds vcas_m within 0.1 V peak to peak at P_rated + 3 dB at ff_cold.
-xcdec_vcas_m vcas_m vss sky130_fd_pr__cap_mim_m3_1 W=34 L=155 MF=2 m=2
-* 62 pF, with bias_gen's 47 pF, does the same for vcas_p, in a row that brings the core to 0.114 mm2.
-xcdec_vcas_p vcas_p vss sky130_fd_pr__cap_mim_m3_1 W=39.5 L=155 MF=5 m=5
 
 .ends kowhai_core

@@ -13,7 +13,7 @@ C {devices/opin.sym} -600 1420 0 0 {name=p6 lab=idac1}
 C {devices/opin.sym} -140 1420 0 0 {name=p7 lab=idac2}
 C {devices/opin.sym} 320 1420 0 0 {name=p8 lab=idrv}
 C {devices/opin.sym} 100 1960 0 0 {name=p9 lab=vcas_d}
-C {devices/opin.sym} 300 1830 0 0 {name=p10 lab=vcas_m}
+C {devices/opin.sym} 100 1830 0 0 {name=p10 lab=vcas_m}
 C {devices/opin.sym} 200 2340 0 0 {name=p11 lab=vcas_p}
 T {Cascode bias} -1000 -1560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -800 -1420 0 0 {name=M1
@@ -626,17 +626,15 @@ N 60 160 60 190 {lab=vdd}
 N -680 250 -680 290 {lab=#net12}
 N -400 250 -400 290 {lab=#net13}
 N 60 250 60 290 {lab=#net14}
-N -680 350 -680 380 {lab=ngate_sum}
-N -680 380 -400 380 {lab=ngate_sum}
-N -400 350 -400 380 {lab=ngate_sum}
-N -400 380 -400 480 {lab=ngate_sum}
-N -400 480 -400 510 {lab=ngate_sum}
-N -400 480 -340 480 {lab=ngate_sum}
-N -340 480 -340 540 {lab=ngate_sum}
-N -360 540 -340 540 {lab=ngate_sum}
-N -340 540 -200 540 {lab=ngate_sum}
-N -200 540 20 540 {lab=ngate_sum}
-C {devices/lab_wire.sym} -200 540 0 0 {name=l134 sig_type=std_logic lab=ngate_sum}
+N -680 350 -680 380 {lab=#net15}
+N -680 380 -400 380 {lab=#net15}
+N -400 350 -400 380 {lab=#net15}
+N -400 380 -400 480 {lab=#net15}
+N -400 480 -400 510 {lab=#net15}
+N -400 480 -340 480 {lab=#net15}
+N -340 480 -340 540 {lab=#net15}
+N -360 540 -340 540 {lab=#net15}
+N -340 540 20 540 {lab=#net15}
 N 60 350 60 380 {lab=pgate_unit}
 N 60 380 60 410 {lab=pgate_unit}
 N 60 380 -60 380 {lab=pgate_unit}
@@ -919,41 +917,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} -280 1760 0 0 {name=l88 lab=pgate_ctat}
 C {devices/lab_pin.sym} -240 1760 0 1 {name=l89 lab=vdd}
 T {M41: eighty-four Vbe units, the mix cancels the resistor TC.
-With M40 the string carries 1.44 mA between the followers.} -230 1650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -60 1760 0 0 {name=M48
-W=220
-L=1
-nf=22
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -80 1760 0 0 {name=l135 lab=pgate_ptat}
-C {devices/lab_pin.sym} -40 1760 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 1760 0 0 {name=M52
-W=300
-L=1
-nf=30
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 1760 0 0 {name=l137 lab=pgate_ctat}
-C {devices/lab_pin.sym} 160 1760 0 1 {name=l138 lab=vdd}
-T {M48, M52: PTAT and Vbe mirrors at L 1 add 0.7 mA for M46.
-The short length keeps the load on the mirror gates small.} 220 1735 0 0 0.25 0.25 {}
+With M40 the string carries 1.44 mA, so that vcas_m
+sees about 0.4 kohm down to the node that M42 holds.} -130 1740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -480 1900 0 0 {name=R5
 W=1.41
 L=4.22
@@ -975,39 +940,39 @@ W=1.41
 L=31.2
 model=res_high_po
 spiceprefix=X
-mult=11}
+mult=8}
 C {devices/lab_pin.sym} -500 2260 0 0 {name=l92 lab=vss}
 C {devices/lab_pin.sym} -480 2290 0 0 {name=l93 lab=vss}
-T {R7: eleven 7.47k in parallel, a 2.8 mA sink that takes
-the string's 1.44 mA and the 1.36 mA of M42} -570 2250 0 1 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1860 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+T {R7: eight 7.47k in parallel, a 2.03 mA sink that takes
+the string's 1.44 mA and the 0.6 mA of M42} -570 2250 0 1 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1860 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} -300 1890 0 0 {name=l94 lab=vss}
-T {C1: 9.1 pF, beside the 21 pF in the core} -270 1850 0 0 0.25 0.25 {}
+T {C1: three 30 um squares, 5.4 pF. More capacitance here slows
+the recovery more than it shrinks the main's step.} -190 1850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1990 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} -300 2020 0 0 {name=l95 lab=vss}
-T {C2: 5.4 pF, as on vcas_d before} -190 1990 0 0 0.25 0.25 {}
+T {C2: 5.4 pF, likewise} -190 1990 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 2230 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} -300 2260 0 0 {name=l96 lab=vss}
-T {C5: 16.3 pF. With R8 it keeps
-the RF on vcas_p off M42, which
-would rectify it and lift vcas_p.} -270 2245 0 0 0.25 0.25 {}
+T {C5: 16.3 pF. With R8 it keeps the 0.5 V of RF ripple on vcas_p
+off the source of M42, which would rectify it and lift vcas_p by 0.1 V.} -270 2245 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 40 2260 0 0 {name=R8
-W=5.73
-L=1.5
+W=1.41
+L=4.22
 model=res_high_po
 spiceprefix=X
-mult=15}
+mult=12}
 C {devices/lab_pin.sym} 20 2260 0 0 {name=l116 lab=vss}
-T {R8: fifteen 155 ohm in parallel, 10 ohm, so that
-vcas_p sees about 40 ohm behind M42} 80 2250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2370 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=26 spiceprefix=X}
+T {R8: twelve 1.25k in parallel, 104 ohm,
+so vcas_p refills from C5 in about 2 ns} 80 2250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2370 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2400 0 0 {name=l117 lab=vss}
-T {C3: 47.4 pF. With the 62 pF in the core it holds the ripple
-on vcas_p within 0.1 V at P_rated + 3 dB at ff_cold.} 160 2385 0 0 0.25 0.25 {}
+T {C3: 10.9 pF carries the first
+nanosecond of the peaks' draw} 160 2385 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} -60 2120 0 0 {name=M42
-W=2700
+W=1200
 L=1
-nf=270
+nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1021,37 +986,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} -80 2120 0 0 {name=l102 lab=ngate_vcas}
 C {devices/lab_pin.sym} -40 2090 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} -40 2120 0 1 {name=l104 lab=vss}
-T {M42: native follower holds vcas_p, 1.36 mA at 5 uA a finger
-gives gm near 32 mS. A g5v0d10v5 follower would need
+T {M42: native follower holds vcas_p, 0.6 mA at 5 uA a finger
+gives gm near 15 mS. A g5v0d10v5 follower would need
 its gate above vdd at 3.0 V.} 0 2100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 160 1890 0 0 {name=M46
-W=2000
-L=1
-nf=200
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 140 1890 0 0 {name=l119 lab=pgate_vcas}
-C {devices/lab_pin.sym} 180 1920 0 1 {name=l120 lab=vss}
-T {M46: PMOS follower holds vcas_m at the replica's 2.5 V,
-0.7 mA in 2000 um gives gm near 10 mS. An NMOS follower
-would need its gate above vdd at 3.0 V.} 240 1875 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} -660 1700 0 0 {name=l101 lab=vdd}
 N -660 1700 -580 1700 {lab=vdd}
 N -580 1700 -240 1700 {lab=vdd}
-N -240 1700 -40 1700 {lab=vdd}
-N -40 1700 160 1700 {lab=vdd}
-N -40 1700 -40 1730 {lab=vdd}
-N 160 1700 160 1730 {lab=vdd}
-N -40 1790 -40 1830 {lab=vcas_m}
-N 160 1790 160 1830 {lab=vcas_m}
 N -580 1700 -580 1730 {lab=vdd}
 N -240 1700 -240 1730 {lab=vdd}
 N -580 1790 -580 1830 {lab=vcas_m}
@@ -1060,14 +1000,7 @@ N -580 1830 -480 1830 {lab=vcas_m}
 N -480 1830 -300 1830 {lab=vcas_m}
 N -480 1830 -480 1870 {lab=vcas_m}
 N -300 1830 -240 1830 {lab=vcas_m}
-N -240 1830 -40 1830 {lab=vcas_m}
-N -40 1830 160 1830 {lab=vcas_m}
-N 160 1830 180 1830 {lab=vcas_m}
-N 180 1830 210 1830 {lab=vcas_m}
-N 210 1830 300 1830 {lab=vcas_m}
-N 180 1860 180 1830 {lab=vcas_m}
-N 180 1890 210 1890 {lab=vcas_m}
-N 210 1890 210 1830 {lab=vcas_m}
+N -240 1830 100 1830 {lab=vcas_m}
 N -480 1930 -480 1960 {lab=vcas_d}
 N -480 1960 -480 1990 {lab=vcas_d}
 N -480 1960 -300 1960 {lab=vcas_d}
@@ -1084,8 +1017,8 @@ N 40 2200 40 2230 {lab=follower_p}
 N 40 2290 40 2340 {lab=vcas_p}
 N 40 2340 120 2340 {lab=vcas_p}
 N 120 2340 200 2340 {lab=vcas_p}
-T {Follower gates} 800 1640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1760 0 0 {name=M44
+T {Follower gate} 400 1640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1760 0 0 {name=M44
 W=100
 L=4
 nf=10
@@ -1099,10 +1032,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 1760 0 0 {name=l105 lab=pgate_ptat}
-C {devices/lab_pin.sym} 820 1760 0 1 {name=l106 lab=vdd}
-T {M44: 2.5 PTAT units} 840 1720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1760 0 0 {name=M45
+C {devices/lab_pin.sym} 380 1760 0 0 {name=l105 lab=pgate_ptat}
+C {devices/lab_pin.sym} 420 1760 0 1 {name=l106 lab=vdd}
+T {M44: 2.5 PTAT units} 440 1720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1760 0 0 {name=M45
 W=140
 L=4
 nf=14
@@ -1116,10 +1049,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 1760 0 0 {name=l107 lab=pgate_ctat}
-C {devices/lab_pin.sym} 1120 1760 0 1 {name=l108 lab=vdd}
-T {M45: 3.5 Vbe units, the string's mix at 60 uA} 1160 1720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 960 1920 0 0 {name=M43
+C {devices/lab_pin.sym} 680 1760 0 0 {name=l107 lab=pgate_ctat}
+C {devices/lab_pin.sym} 720 1760 0 1 {name=l108 lab=vdd}
+T {M45: 3.5 Vbe units, the string's mix at 60 uA} 760 1720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 560 1920 0 0 {name=M43
 W=120
 L=1
 nf=12
@@ -1133,147 +1066,39 @@ sa=0 sb=0 sd=0
 model=nfet_05v0_nvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 1920 0 1 {name=l109 lab=vss}
-T {M43: replica of M42, at its density and body bias, 60 uA} 1020 1930 0 0 0.25 0.25 {}
-C {devices/lab_wire.sym} 980 1980 3 0 {name=l110 sig_type=std_logic lab=vcas_replica}
-C {sky130_fd_pr/res_high_po.sym} 980 2040 0 0 {name=R9
+C {devices/lab_pin.sym} 580 1920 0 1 {name=l109 lab=vss}
+T {M43: replica of M42, a tenth of its width at 60 uA,
+so that both run at one density and one body bias} 620 1930 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} 580 1980 3 0 {name=l110 sig_type=std_logic lab=vcas_replica}
+C {sky130_fd_pr/res_high_po.sym} 580 2040 0 0 {name=R9
 W=1.41
 L=135.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 960 2040 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 980 2070 0 0 {name=l112 lab=vss}
-T {R9: 31.7k, 1.9 V at 60 uA} 1020 2030 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 1860 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1890 0 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 560 2040 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 580 2070 0 0 {name=l112 lab=vss}
+T {R9: 31.7k, 1.9 V at 60 uA} 620 2030 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1860 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1890 0 0 {name=l113 lab=vss}
 T {C4: 3.6 pF against the gate charge
-that M42 moves during a dip} 1260 1870 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 1300 1830 0 1 {name=l114 lab=ngate_vcas}
-C {devices/lab_pin.sym} 740 1700 0 0 {name=l115 lab=vdd}
-N 740 1700 820 1700 {lab=vdd}
-N 820 1700 1120 1700 {lab=vdd}
-N 820 1700 820 1730 {lab=vdd}
-N 1120 1700 1120 1730 {lab=vdd}
-N 820 1790 820 1830 {lab=ngate_vcas}
-N 1120 1790 1120 1830 {lab=ngate_vcas}
-N 820 1830 980 1830 {lab=ngate_vcas}
-N 980 1830 1120 1830 {lab=ngate_vcas}
-N 1120 1830 1220 1830 {lab=ngate_vcas}
-N 1220 1830 1300 1830 {lab=ngate_vcas}
-N 980 1830 980 1860 {lab=ngate_vcas}
-N 980 1860 980 1890 {lab=ngate_vcas}
-N 920 1860 980 1860 {lab=ngate_vcas}
-N 920 1860 920 1920 {lab=ngate_vcas}
-N 920 1920 940 1920 {lab=ngate_vcas}
-N 980 1950 980 1980 {lab=vcas_replica}
-N 980 1980 980 2010 {lab=vcas_replica}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1760 0 0 {name=M49
-W=220
-L=4
-nf=22
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 1760 0 0 {name=l121 lab=pgate_ptat}
-C {devices/lab_pin.sym} 1820 1760 0 1 {name=l122 lab=vdd}
-T {M49: 5.5 PTAT units} 1840 1720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1760 0 0 {name=M50
-W=260
-L=4
-nf=26
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2080 1760 0 0 {name=l123 lab=pgate_ctat}
-C {devices/lab_pin.sym} 2120 1760 0 1 {name=l124 lab=vdd}
-T {M50: 6.5 Vbe units. With M49 they give 120 uA, and the 60 uA
-left for R10 has the mix of M44 and M45.} 2160 1720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2120 1900 0 0 {name=R10
-W=1.41
-L=179.0
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2100 1900 0 0 {name=l125 lab=vss}
-C {devices/lab_pin.sym} 2120 1930 0 0 {name=l126 lab=vss}
-T {R10: 42k, 2.5 V at 60 uA} 2160 1890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1960 1920 0 0 {name=M47
-W=180
-L=1
-nf=18
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {M47: replica of M46, 60 uA in 180 um, so that both run
-at one density and with the body on the source} 2040 1990 0 0 0.25 0.25 {}
-C {devices/lab_wire.sym} 1900 1830 0 0 {name=l127 sig_type=std_logic lab=vcas_m_replica}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 2100 0 0 {name=M51
-W=120
-L=4
-nf=12
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1940 2100 0 0 {name=l128 lab=ngate_sum}
-C {devices/lab_pin.sym} 1980 2100 0 1 {name=l129 lab=vss}
-C {devices/lab_pin.sym} 1980 2130 0 1 {name=l130 lab=vss}
-T {M51: three copies of the sum diode M23, 60 uA, so that
-the gate of M46 follows the replica within 0.2 us} 2040 2090 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2050 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 2080 0 0 {name=l131 lab=vss}
-T {C6: 3.6 pF holds the gate of M46
-against the RF on vcas_m} 1770 2120 0 1 0.25 0.25 {}
-C {devices/lab_pin.sym} 1740 1990 0 0 {name=l132 lab=pgate_vcas}
-C {devices/lab_pin.sym} 1740 1700 0 0 {name=l133 lab=vdd}
-N 1740 1700 1820 1700 {lab=vdd}
-N 1820 1700 2120 1700 {lab=vdd}
-N 1820 1700 1820 1730 {lab=vdd}
-N 2120 1700 2120 1730 {lab=vdd}
-N 1820 1790 1820 1830 {lab=vcas_m_replica}
-N 2120 1790 2120 1830 {lab=vcas_m_replica}
-N 1820 1830 1900 1830 {lab=vcas_m_replica}
-N 1900 1830 1980 1830 {lab=vcas_m_replica}
-N 1980 1830 2120 1830 {lab=vcas_m_replica}
-N 2120 1830 2120 1870 {lab=vcas_m_replica}
-N 1980 1830 1980 1860 {lab=vcas_m_replica}
-N 1980 1860 1980 1890 {lab=vcas_m_replica}
-N 1980 1920 2010 1920 {lab=vcas_m_replica}
-N 2010 1920 2010 1860 {lab=vcas_m_replica}
-N 2010 1860 1980 1860 {lab=vcas_m_replica}
-N 1980 1950 1980 1990 {lab=pgate_vcas}
-N 1980 1990 1920 1990 {lab=pgate_vcas}
-N 1920 1990 1920 1920 {lab=pgate_vcas}
-N 1920 1920 1940 1920 {lab=pgate_vcas}
-N 1920 1990 1800 1990 {lab=pgate_vcas}
-N 1800 1990 1740 1990 {lab=pgate_vcas}
-N 1800 1990 1800 2020 {lab=pgate_vcas}
-N 1980 1990 1980 2070 {lab=pgate_vcas}
+that M42 moves during a dip} 860 1870 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 900 1830 0 1 {name=l114 lab=ngate_vcas}
+C {devices/lab_pin.sym} 340 1700 0 0 {name=l115 lab=vdd}
+N 340 1700 420 1700 {lab=vdd}
+N 420 1700 720 1700 {lab=vdd}
+N 420 1700 420 1730 {lab=vdd}
+N 720 1700 720 1730 {lab=vdd}
+N 420 1790 420 1830 {lab=ngate_vcas}
+N 720 1790 720 1830 {lab=ngate_vcas}
+N 420 1830 580 1830 {lab=ngate_vcas}
+N 580 1830 720 1830 {lab=ngate_vcas}
+N 720 1830 820 1830 {lab=ngate_vcas}
+N 820 1830 900 1830 {lab=ngate_vcas}
+N 580 1830 580 1860 {lab=ngate_vcas}
+N 580 1860 580 1890 {lab=ngate_vcas}
+N 520 1860 580 1860 {lab=ngate_vcas}
+N 520 1860 520 1920 {lab=ngate_vcas}
+N 520 1920 540 1920 {lab=ngate_vcas}
+N 580 1950 580 1980 {lab=vcas_replica}
+N 580 1980 580 2010 {lab=vcas_replica}

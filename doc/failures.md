@@ -398,3 +398,39 @@ through the gate-drain capacitance and back through the transconductance. The ex
 reverse transfer also has a real part (0.045 mS at rest) and its output conductance is
 negative at 2.4 GHz (-0.32 mS), and the model, whose delay sits in the forward path alone, has
 neither. The row is listed in signoff/pending.
+
+## Cascode decoupling that made the output stage unstable
+
+The cascode gates were decoupled inside the core and their sources made stiffer, to hold the
+ripple of vcas_m and vcas_p within 0.1 V peak to peak at P_rated + 3 dB:
+
+1. About 47 pF on vcas_p and 15 pF on vcas_m, as first estimated, left 0.103 V at tt even with
+   the core from its schematic, because the extraction adds drain-to-vcas and mid-to-vcas
+   coupling (86 and 85 fF from peak-2).
+2. 62 pF on vcas_p and 21 pF on vcas_m in a row of MIM over the cells (core 113764 um2), with
+   47 and 9 pF more in bias_gen, a native follower of 2700 um behind about 40 ohm on vcas_p and
+   a PMOS follower on vcas_m, met the ripple row at every corner (0.058 to 0.091 V) and every
+   settling row. But the stage became unstable: K fell to -381 at ff_cold at the quiescent
+   point (locked row stability, 59.6 before) and to -653 to -3580 at four corners with the
+   peaks on (own row stability_peaks_on). |S22| rises above 1 between 8.4 and 10 GHz, because
+   each cascode's drain couples to its middle node by 99 to 262 fF in the extraction, and with
+   its gate held at a near-ideal ground that coupling gives the drain a negative conductance.
+   With the core from its schematic K is 922 at ff_cold.
+3. Gate resistors of 0.3 ohm on the main's cascode gate and 1.5 to 3 ohm on the peaks', tried
+   on a copy of the extraction, restored K (107 to 398 with the peaks on), but at 3 ohm peak-2's
+   cascode gate swings 0.34 V peak to peak at ff_cold, so the cell's own gate is no RF ground
+   even though the line is.
+4. Drain snubbers of 100 ohm and 0.1 pF on the peaks, with the main's gate resistor, restored K
+   (129 or more) but lowered the drain efficiency at 12 dB back-off from 29.96 to 27.40% at tt
+   and from 23.15 to 19.31% at ss_hot, and Psat by 0.2 to 0.35 dB.
+5. Less decoupling, 12 pF on vcas_p in the core with 11 pF in bias_gen behind the 40 ohm
+   follower, kept the locked stability row (108 or more) but not stability_peaks_on (-170 at
+   ss_cold), and left 0.20 to 0.33 V of ripple.
+
+A resistance-and-capacitance extraction puts 8 to 25 ohm of met1 strap between the vcas port
+and each cell's cascode gates, which the capacitance-only extraction of the sign-off leaves out.
+In silicon that resistance damps the instability, and it also means that no decoupling on the
+line makes the cascode gates RF grounds. The core and bias_gen were therefore kept as before,
+and the ripple row cascode_ripple stands in signoff/pending with its figure. A gate stopper
+drawn as a kit metal resistor, sized against both rows, and the cascode-gate straps widened for
+their RF current are the next step.
