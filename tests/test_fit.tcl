@@ -65,3 +65,41 @@ harness::equal fit_model_core_instance {regexp -all -line {^xcore .* kowhai_core
 harness::equal fit_model_replicas {regexp -all -line {^xrep_} $text} [regexp -all -line {^xrep_} $core]
 harness::fails fit_model_no_cell [list fit::model_text [regsub -line {^xpeak2 .*$} $core {}] $amplifier] {*no instance xpeak2*}
 harness::equal fit_widths {fit::widths [fit::slurp [file join $root spice kowhai_core.spice]]} {main 320 peak1 660 peak2 3250}
+
+# channel delay: delays made from 10 ps plus 0.05 ps A over the current come back within 1%
+puts "  fitting a known channel delay and Miller charge"
+set omega [expr {2.0 * acos(-1) * 2.4e9}]
+set points {}
+foreach current {0.002 0.006 0.015 0.027 0.051 0.075} {
+    set delay [expr {10e-12 + 0.05e-12 / ($current + 1e-4)}]
+    set gm [expr {0.5 * sqrt($current)}]
+    set miller [expr {2.0e-13 * $gm / (2.0 * sqrt($current + 1e-4))}]
+    set conductance [expr {$omega * $omega * $miller * $delay / (1.0 + ($omega * $delay) ** 2)}]
+    lappend points [list $current $delay $gm $conductance]
+}
+set delay [fit::fit_delay $points 1e-4 known]
+harness::near fit_delay_known_tinf {expr {[dict get $delay tinf] / 10e-12}} 1.0 0.01
+harness::near fit_delay_known_tcur {expr {[dict get $delay tcur] / 0.05e-12}} 1.0 0.01
+harness::near fit_delay_known_miller {expr {[dict get $delay kmil] / 2.0e-13}} 1.0 0.01
+harness::fails fit_delay_too_few [list fit::fit_delay [lrange $points 0 1] 1e-4 known] {*only 2 points*}
+
+# lossy gate share: conductances of 0.9 pF through 45 ohm at 2.2, 2.4 and 2.6 GHz
+set missing [lmap hertz {2.2e9 2.4e9 2.6e9} {
+    set w [expr {2.0 * acos(-1) * $hertz}]
+    set x [expr {$w * 45.0 * 0.9e-12}]
+    expr {$w * 0.9e-12 * $x / (1.0 + $x * $x)}
+}]
+set loss [fit::fit_loss $missing known]
+harness::near fit_loss_known_capacitance {expr {[dict get $loss closs] / 0.9e-12}} 1.0 0.01
+harness::near fit_loss_known_resistance {expr {[dict get $loss rloss] / 45.0}} 1.0 0.01
+harness::equal fit_loss_none_missing {dict get [fit::fit_loss {-1e-4 -2e-4 -3e-4} known] closs} 0.0
+
+# gate-drain rise below the knee: 5 fF plus 90 fF below 1.2 V, 0.1 V wide
+set table {}
+foreach drain {0.3 0.7 1.1 1.5 2.2 5.0 7.0} {
+    lappend table $drain [expr {5e-15 + 90e-15 / (1.0 + exp(-(1.2 - $drain) / 0.1))}]
+}
+set rest [expr {5e-15 + 90e-15 / (1.0 + exp(-(1.2 - 3.3) / 0.1))}]
+set gate_drain [fit::fit_gate_drain $table 3.3 $rest known]
+harness::near fit_gate_drain_known_rise {expr {[dict get $gate_drain cgk] / 90e-15}} 1.0 0.01
+harness::near fit_gate_drain_known_knee {dict get $gate_drain vdg} 1.2 0.012
