@@ -79,7 +79,8 @@ First review of the plan
        device was narrowed to 600 um). The procedure absorbs
        the extracted drain capacitance into L1 to L3 and prints the passive efficiency from 2.2
        to 2.6 GHz with ideal currents (53% at 12 dB back-off at 2.2 GHz). The model's band row
-       is not built.
+       de_12db_band runs at every corner and is missed at the slow corners at 2.6 GHz, where
+       the input path, not the main's drain capacitance, sets the limit (doc/failures.md).
    * - DR7
      - serious
      - Thirteen pa runs of five sweeps at 90 s, and more when extracted, overrun the CI budget.
@@ -121,13 +122,17 @@ Second review of the plan
        falls from 18% to about 13%, while a model whose gates keep their 2.4 GHz drive passes.
      - At each frequency the model's cells are driven through the real driver and splitter,
        and Psat is taken at P_rated at that frequency with the trimmed codes.
-     - Not built: the rule stands in the pending row of de_12db_band.
+     - The model bench drives kowhai_cell through the real driver and splitter at 2.2 to
+       2.6 GHz with the codes of the 2.4 GHz trim, and takes Psat and the 12 dB point at each
+       carrier (row de_12db_band). The case of this finding is what the bench shows: at the slow
+       corners the input path loses swing at 2.6 GHz, and the row is missed there (pending).
    * - R2.2
      - serious
      - The agreement row has only a maximum, so a signed error of -10 points passes.
      - de_12db_error_pts is the absolute difference between model and transistors at the same
        corner and codes, tested with unequal values in both orders.
-     - Not built: the rule stands in the pending row of model_agreement.
+     - The model bench prints de_12db_error_pts through measure::disagreement, whose tests in
+       tests/test_measure.tcl give 10 points for the model 10 points low and 10 points high.
 
 Review of the first cut, and of the plan's revision
 ---------------------------------------------------
@@ -235,3 +240,78 @@ Review of the first cut, and of the plan's revision
      - Bring the main replica's drain to the voltage that the cell's lower device sees.
      - main_idle at every corner, met with 2.31 mA at ff_hot. Each replica is now a cascode copy
        of its cell in the cell's finger width.
+
+Review of the drawn core, and of the plan for the model
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DC1
+     - serious
+     - vcas_p swings 1.67 to 2.10 V and vcas_m 2.34 to 2.62 V at tt at P_rated + 3 dB, which
+       lifts the mid nodes, couples the peaks through vcas_p and leaves the cell a
+       four-terminal device.
+     - Decoupling inside the core with lower source impedances in bias_gen. Built and not
+       kept: the decoupling that met the ripple made K fall below 1 at 8.4 to 10 GHz
+       (doc/failures.md, Cascode decoupling that made the output stage unstable).
+     - The ripple bench prints the peak-to-peak ripple of vcas_m and vcas_p at every corner
+       (own row cascode_ripple, 0.39 to 0.65 V, pending). cascode_settle stays met. With the
+       decoupling, nfet_stress fell from 2.19 to 2.16 V at tt and from 2.50 to 2.44 V at
+       ff_hot, and K fell below 1, so stability and stability_peaks_on stay met only without
+       it.
+   * - DC2
+     - serious
+     - gbias_p2 swings 0.036 to 0.194 V at ff_hot, so the DAC sink leaves saturation every
+       cycle.
+     - More RF isolation in peak-2's gate feed, judged at the trimmed code. A feed of 400 to
+       480 ohm took bias_settle past 20 ns at ss_cold (20.4 to 21.3 ns). A second MIM unit on
+       gbias_p2 raised the least value from 0.033 to 0.040 V at tt and from 0.017 to 0.024 V
+       at ff_hot, and was built with the decoupling of DC1 and left out with it.
+     - The pa bench prints gbias_p2_min_v, the least value over the cycles at P_rated at the
+       trimmed code, at every corner (own row gbias_p2_floor, 0.105 V, pending).
+   * - MR1
+     - serious
+     - The fitter reads the capacitances at the core's ports, which carry the extraction's
+       wiring, and a model deck that kept that wiring would count it twice.
+     - The model netlist is derived from spice/kowhai_core.spice at run time, with the three
+       cells replaced by kowhai_cell and every other device as the schematic has it.
+     - The fit bench's cap_error at every corner (own row, 2%), from the drain bench and its
+       gate twin with kowhai_cell in place. tests/test_fit.tcl checks that the model netlist
+       holds no pa_cell and every replica of the core.
+   * - MR2
+     - serious
+     - A 3% RMS error over the whole grid lets a main idle wrong by a factor of two pass.
+     - Each point's error over the larger of its current and 0.5 mA, with points dense between
+       threshold and 1.2 V.
+     - Own rows fit_error (3%), idle_error (10%) and psat_error (0.3 dB) at every corner.
+       idle_error is met. fit_error is missed by peak-2 at four corners and psat_error at
+       every corner, each with its attempts in doc/failures.md (pending).
+   * - MR3
+     - serious
+     - A slip in a cell is fitted into the model, and a fitter that reads one cell's table for
+       another's fits cleanly.
+     - The planted circuit fault goes into the combiner, and the fit bench prints
+       beta_spread_pct.
+     - [[fault]] tests/faults/combiner_c14_c23_exchanged.patch with fails = "spec:de_12db_band",
+       rerun at every corner. Own row beta_spread (20%, missed at three corners, pending).
+       tests/test_fit.tcl fits a table made from known parameters back within 1%.
+   * - MR4
+     - serious
+     - 47 pF on vcas_p behind about 170 ohm gives an 8 ns time constant and slow settling.
+     - About 40 ohm on vcas_p and a follower on vcas_m, bias_gen up to 5 mA.
+     - Built with the decoupling of DC1 (cascode_settle 5 to 6.7 ns, bias_gen 3.5 to 4.7 mA,
+       Iq 23.0 mA at tt) and left out with it. cascode_settle and iq_budget are met by the
+       design as kept.
+   * - MR5
+     - moderate
+     - The trim picks code 15 for peak-2, where gbias_p2 already rests at 0.055 to 0.101 V.
+     - Judge the ripple at the trimmed code, and list the miss with its figure.
+     - As DC2.
+

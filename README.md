@@ -23,13 +23,15 @@ bias_gen --+ vcas_d  +- vcas_m, vcas_p                                          
 ## Results
 
 The output core (three cells, their replicas and gate feeds, and both trim DACs) is drawn in
-Magic and every row below is judged with that core simulated from its extraction. The driver,
-splitter, bias generator and combiner are simulated from the leaf netlists that xschem writes,
-with the kit's junction areas and the estimated wire loads between blocks. The table was made by
+Magic and every transistor row below is judged with that core simulated from its extraction.
+The driver, splitter, bias generator and combiner are simulated from the leaf netlists that
+xschem writes, with the kit's junction areas and the estimated wire loads between blocks. The
+model and fit rows come from the Verilog-A cell model kowhai_cell in place of the three cells,
+fitted at each corner to the extracted core. The table was made by
 `signoff run signoff/kowhai.toml` in `.ci/run` and written by doc/results.tcl from that run's
-values. No figure comes from the cell model yet, because it is not built. The trimmed rows use
-the codes that the trim procedure picked in the same run. Rows marked pending are listed, with
-their reasons, in signoff/pending. The column From names the netlists of each figure.
+values. The trimmed rows use the codes that the trim procedure picked in the same run. Rows
+marked pending are listed, with their reasons, in signoff/pending. The column From names the
+netlists of each figure.
 
 <!-- results: written by doc/results.tcl from build/signoff/kowhai/spec/values.csv -->
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From | Status |

@@ -434,3 +434,31 @@ line makes the cascode gates RF grounds. The core and bias_gen were therefore ke
 and the ripple row cascode_ripple stands in signoff/pending with its figure. A gate stopper
 drawn as a kit metal resistor, sized against both rows, and the cascode-gate straps widened for
 their RF current are the next step.
+
+## Band edges set by the input path
+
+The band row asks for 14% at 12 dB back-off from 2.2 to 2.6 GHz at every corner. A probe of
+the transistors at the trimmed codes (extracted core, pa sweep at each carrier) gave 7.0% at
+ss_hot and 9.6% at ss_cold at 2.6 GHz, and 16.4% at ff_hot at 2.2 GHz, against 22 to 34% at
+2.4 GHz. At ss_hot the splitter's common node falls about 5 dB from 2.4 to 2.6 GHz while the
+driver's output falls about 1 dB, because the input L-match and the arms roll off above
+2.4 GHz and the high MIM corner lowers the combiner's centre. The gates then lose swing (the
+main from 0.89 to 0.76 V, peak-1 from 0.87 to 0.58 V), peak-1 runs short, and the main
+saturates early. At the fast corners peak-1 leads the main by 73 to 79 deg at 2.2 GHz where
+the network wants about 100 deg, because the lag arm's phase slope runs against the high-pass
+lines'. Four retunes were recorded:
+
+1. The combiner centred at 2.4 GHz: the least DE over the band became 11.5% at ss_hot
+   (2.6 GHz) and 9.9% at ff_hot (2.2 GHz).
+2. The main path and the peak chain centred apart (eleven pairs from 2.2 to 2.5 GHz): ff_hot
+   at 2.2 GHz and ss_hot at 2.6 GHz always summed to 23 to 25 points, where both need 14.
+3. Peak-1's arm without its shunt coil, with a 10 nH lag coil and about 200 ohm of damping:
+   the phase held within 10 deg at both edges, but peak-1's swing fell from 0.87 to 0.73 V and
+   ss_hot gave 5.8% at 2.6 GHz.
+4. The combiner centred at 2.32 and 2.34 GHz: 7.9 and 8.8% at ss_hot at 2.6 GHz.
+
+With the three gates driven from ideal sources that are flat over the band, a combiner
+centred at 2.37 GHz gives at least 17.4% at every corner and carrier, so the row waits for an
+input path that is flat to 2.6 GHz. The combiner stays centred at 2.3 GHz, which gives about
+equal back-off efficiency at 2.2 GHz with the low MIM corner and at 2.6 GHz with the high one
+(design procedure). The row stands in signoff/pending.
