@@ -283,8 +283,10 @@ Review of the drawn core, and of the plan for the model
      - The model netlist is derived from spice/kowhai_core.spice at run time, with the three
        cells replaced by kowhai_cell and every other device as the schematic has it.
      - The fit bench's cap_error at every corner (own row, 2%), from the drain bench and its
-       gate twin with kowhai_cell in place. tests/test_fit.tcl checks that the model netlist
-       holds no pa_cell and every replica of the core.
+       gate twin with kowhai_cell in place: every gate and the peaks' drains agree within
+       0.2%, and the main's drain reads 2.4 to 4.2% low (pending, doc/failures.md).
+       tests/test_fit.tcl checks that the model netlist holds no pa_cell and every replica of
+       the core.
    * - MR2
      - serious
      - A 3% RMS error over the whole grid lets a main idle wrong by a factor of two pass.
@@ -300,7 +302,10 @@ Review of the drawn core, and of the plan for the model
      - The planted circuit fault goes into the combiner, and the fit bench prints
        beta_spread_pct.
      - [[fault]] tests/faults/combiner_c14_c23_exchanged.patch with fails = "spec:de_12db_band",
-       rerun at every corner. Own row beta_spread (20%, missed at three corners, pending).
+       rerun at every corner. signoff cannot judge it while the row is missed without it at
+       the slow corners (pending), and the model bench run by hand with the patch gives 10.9%
+       at ff_hot and 12.1% at ff_cold against 18.5 and 23.3% without it. Own row beta_spread
+       (20%, missed at three corners, pending).
        tests/test_fit.tcl fits a table made from known parameters back within 1%.
    * - MR4
      - serious

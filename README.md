@@ -53,8 +53,8 @@ netlists of each figure.
 | stability | ac.k_min | ≥ 1 |  | 135.6 | 186.1 | 287.9 | 59.59 | 94.09 | extracted core, other blocks schematic | met |
 | iq | quiescent.iq_ma | ≤ 45 | mA | 21.37 |  |  |  |  | extracted core, other blocks schematic | met |
 | startup | startup.bias_ratio | ≥ 0.95, ≤ 1.05 |  | 0.999 | 0.9983 | 0.9978 | 0.9997 | 0.9996 | extracted core, other blocks schematic | met |
-| de_12db_band | model.de_12db_band_pct | ≥ 14 | % |  |  |  |  |  |  | not built, pending |
-| model_agreement | model.de_12db_error_pts | ≤ 3 | pts |  |  |  |  |  |  | not built, pending |
+| de_12db_band | model.de_12db_band_pct | ≥ 14 | % | 17.55 | 11.34 | 8.022 | 23.25 | 18.5 | model, other blocks schematic | missed, pending |
+| model_agreement | model.de_12db_error_pts | ≤ 3 | pts | 0.5199 | 1.39 | 1.241 | 0.178 | 0.9071 | model, other blocks schematic | met |
 | onset1_mismatch | pa.onset1_db | ≥ 8.5, ≤ 10.5 | dB | 9.394 to 9.638 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
 | onset2_mismatch | pa.onset2_db | ≥ 2.5, ≤ 4.5 | dB | 6.018 to 6.851 over 8 samples |  |  |  |  | extracted core, other blocks schematic | missed, pending |
 | de_12db_mismatch | pa.de_12db_pct | ≥ 18 | % | 28.86 to 29.44 over 8 samples |  |  |  |  | extracted core, other blocks schematic | met |
@@ -68,6 +68,7 @@ netlists of each figure.
 | thick_drain | pa.thick_drain_v | ≤ 10.5 | V | 6.82 | 6.525 | 6.118 | 7.7 | 7.385 | extracted core, other blocks schematic | met |
 | sink_headroom_code8 | bias.gbias_p2_code8_v | ≥ 0.105 | V | 0.1608 | 0.2399 | 0.1423 | 0.1742 | 0.1027 | extracted core, other blocks schematic | missed, pending |
 | sink_headroom_code15 | bias.gbias_p2_code15_v | ≥ 0.105 | V | 0.06645 | 0.1014 | 0.0642 | 0.06914 | 0.05497 | extracted core, other blocks schematic | missed, pending |
+| gbias_p2_floor | pa.gbias_p2_min_v | ≥ 0.105 | V | 0.03228 | 0.0657 | 0.03773 | 0.02461 | 0.01636 | extracted core, other blocks schematic | missed, pending |
 | gate_compression | pa.gate_compression_db | ≤ 1.0 | dB | 2.361 | 3.087 | 2.914 | 2.392 | 2.231 | extracted core, other blocks schematic | missed, pending |
 | gate_phase | pa.gate_phase_error_deg | ≤ 10 | deg | 6.661 | 8.444 | 8.035 | 8.238 | 8.361 | extracted core, other blocks schematic | met |
 | onset1_centred | pa.onset1_error_untrimmed_db | ≥ -1, ≤ 1 | dB | -0.02919 |  |  |  |  | extracted core, other blocks schematic | met |
@@ -83,7 +84,13 @@ netlists of each figure.
 | spurs | spectrum.spur_dbc | ≤ -50 | dBc | -80.61 | -80.04 | -71.84 | -96.63 | -77.87 | extracted core, other blocks schematic | met |
 | bias_settle | settle.bias_settle_ns | ≤ 20 | ns | 12.92 | 17.08 | 15.42 | 10 | 9.167 | extracted core, other blocks schematic | met |
 | cascode_settle | settle.cascode_settle_ns | ≤ 20 | ns | 12.5 | 12.92 | 15.83 | 9.583 | 11.67 | extracted core, other blocks schematic | met |
+| cascode_ripple | ripple.cascode_ripple_v | ≤ 0.1 | V | 0.5082 | 0.419 | 0.3876 | 0.6468 | 0.5245 | extracted core, other blocks schematic | missed, pending |
 | main_drain_cap | drain.cd_main_ff | ≤ 350 | fF | 321.5 | 322.6 | 332.6 | 311.4 | 319.1 | extracted core, other blocks schematic | met |
+| fit_error | fit.fit_error_pct | ≤ 3 | % | 3.388 | 3.367 | 3.709 | 3.26 | 2.933 | model against extracted core | missed, pending |
+| cap_error | fit.cap_error_pct | ≤ 2 | % | 3.222 | 3.034 | 2.424 | 4.186 | 3.092 | model against extracted core | missed, pending |
+| idle_error | fit.idle_error_pct | ≤ 10 | % | 2.759 | 2.232 | 3.236 | 1.617 | 2.656 | model against extracted core | met |
+| beta_spread | fit.beta_spread_pct | ≤ 20 | % | 17.76 | 35.27 | 107.1 | 8.489 | 31.7 | model against extracted core | missed, pending |
+| psat_error | model.psat_error_db | ≤ 0.3 | dB | 0.9847 | 1.097 | 1.174 | 0.8502 | 0.9651 | model, other blocks schematic | missed, pending |
 <!-- end of results -->
 
 The loop rows print 180 deg when a loop's gain stays below 0 dB at every frequency, so that it
@@ -109,6 +116,61 @@ onset study below drives the cells' gates from ideal sources and shows that at f
 stays outside its window for every peak-2 from 3.25 to 13 mm with its gate at the DAC sink's
 floor, and that the sizes that land the other corners leave ss_hot at 17.2 dBm or less.
 doc/failures.md records that study and the four input paths and cell sizes tried before it.
+onset2 and onset2_mismatch are marked out of reach in the locked limits on those records, and
+they stay printed as missed with their best figures.
+
+The cascode gates are not RF grounds. At P_rated + 3 dB vcas_m and vcas_p ripple by 0.39 to
+0.65 V peak to peak (ripple bench), against the own row's 0.1 V. Decoupling of 62 and 21 pF in
+the core and 47 and 9 pF in bias_gen, behind stiffer followers, met that row, but it made the
+output stage unstable between 8.4 and 10 GHz (K of -381 at ff_cold), because the extraction
+couples each cascode's drain to its middle node while the gate is held at a near-ideal ground.
+The core and bias_gen are therefore kept as they were, and doc/failures.md records the five
+attempts. Peak-2's gate bias also carries RF: over the cycles at P_rated at the trimmed code 15
+it falls to 0.016 to 0.066 V (own row gbias_p2_floor, pa bench), below the DAC sink's 0.105 V.
+
+## Cell model
+
+model/kowhai_cell.va holds kowhai_cell, a Verilog-A model of one whole cell (cascode of
+nfet_01v8 under g5v0d10v5) with the terminals d, g and s, compiled by OpenVAF with `make model`
+into build/model/kowhai_cell.osdi. It gives the drain current in V_gs and V_ds with the lower
+device's drain held near a fitted voltage by the cascode, a soft limit from the cascode, output
+conductance and impact ionisation, and the charges of the gate and drain. Three terms come
+from the Y parameters of the extracted cells at 2.4 GHz: a channel delay that falls with
+current (the transconductance lags by 32 deg at the main's idle), a Miller charge and a lossy
+share of the gate capacitance through the middle node, and a gate-drain capacitance that rises
+below the knee. Everything is continuous in time.
+
+model/fit.tcl fits each cell at the bench's own corner, on the extracted core with bias_gen
+setting the cascode voltages, from a DC sweep of 405 points a cell (gate -1.4 to 1.8 V, drain 0
+to 7.5 V, dense between threshold and 1.2 V and below the knee) and from Y parameters at a few
+bias points. Each point's current error is divided by the larger of its current and 0.5 mA.
+tcllib's Nelder-Mead runs from fixed starting values for a fixed count of iterations. The cards
+and a model netlist are written into the run folder. That netlist takes kowhai_core and
+kowhai_pa from spice/ at run time and puts kowhai_cell in place of the three pa_cell instances,
+so the replicas, DACs and gate feeds stay schematic netlists and no extracted wiring is counted
+twice.
+
+The model bench runs the fit, the pa bench's sweep at code 8, its trim and its trimmed sweep on
+the transistors (benches/sweep.tcl holds the procedures that both benches share), and then the
+same trimmed sweep with kowhai_cell through the real driver, splitter and combiner at 2.2 to
+2.6 GHz. At 2.4 GHz the model's drain efficiency at 12 dB back-off lies within 0.18 to 1.39
+points of the transistors' (model_agreement, met), but its Psat lies 0.85 to 1.17 dB high (own
+row psat_error at 0.3 dB, missed). Over the band the model gives 17.6 to 23.3% at the typical
+and fast corners and 11.3% at ss_cold and 8.0% at ss_hot, both at 2.6 GHz (de_12db_band,
+missed), where the driver and splitter lose 1 to 5 dB of gate swing. A probe of the transistors
+at the same codes gave 9.6 and 7.0% there. The fit rows are in the table: idle_error is met,
+and fit_error, cap_error and beta_spread are missed, with their attempts in doc/failures.md.
+
+The planted fault tests/faults/combiner_c14_c23_exchanged.patch exchanges the sizes of C14
+and C23, a slip in a circuit that the model runs as built, and aims at de_12db_band. signoff
+reports that it can catch nothing while that row is missed without it, so it is listed in
+signoff/pending until the band row is met. Run by hand with the patch applied, the model bench
+gives 10.9% at ff_hot and 12.1% at ff_cold at 2.2 GHz, against 18.5 and 23.3% without it, so
+the fault takes the row below 14% at the corners where it is met.
+
+The datasheet is doc/datasheet.md. doc/datasheet.tcl draws its curves with gnuplot from the
+sweep tables that the pa and model benches leave in their run folders, and writes its
+characteristics table, with `make datasheet` (into build/datasheet, as in CI).
 
 ## Ports
 
@@ -127,21 +189,21 @@ apply to it.
 
 ## Running
 
-You need ngspice 45, xschem, Magic, Tcl 8.6, GNU make, the sky130A PDK under `$PDK_ROOT`, and
-`signoff`, the project's tested sign-off tool. Two commands do everything:
+You need ngspice 45, xschem, Magic, OpenVAF, Tcl 8.6 with tcllib, gnuplot, GNU make, the sky130A
+PDK under `$PDK_ROOT`, and `signoff`, the project's tested sign-off tool. Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Netlists every leaf from its schematic, draws the core, extracts it, and runs `signoff run` on every configuration in signoff/. This is the main job. |
+| `make signoff` | Netlists every leaf from its schematic, draws the core, extracts it, compiles the cell model, and runs `signoff run` on every configuration in signoff/. This is the main job. |
 | `make test` | Netlists every leaf and runs the own tests (tests/run.tcl), which end with a line `tests: N passed, N failed`. |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, and SIGNOFF FAIL means that
-something failed that is not. `.ci/run` installs the packages it needs, runs both commands and
-prints signoff/pending.
+something failed that is not. `.ci/run` installs the packages it needs, runs both commands,
+prints signoff/pending and then draws the datasheet's curves with `make datasheet`.
 
 While you design, run one bench at one corner, for example
-`signoff sim signoff/kowhai.toml pa --corner tt`, after `make layout`. Add `--schematic` to
+`signoff sim signoff/kowhai.toml pa --corner tt --samples 0`, after `make layout model`. Add `--schematic` to
 simulate the core from its schematic instead. The design procedure prints the combiner, the cell
 sizes and the lossy network with `make procedure`, and the known answer with
 `tclsh design/procedure.tcl --lines-only --power-dbm 22 --swing 1 --load 25`.
@@ -179,7 +241,7 @@ the schematic before every run.
 |---|---|---|
 | procedure | Known answer of the design procedure | 1.2 s |
 | tran | kowhai_pa at P_rated, code 8, 12.5 ns | 38 s |
-| pa | A sweep at code 8, the trim from the three rail currents, a confirming sweep and, when an onset is outside its window, one corrective sweep (25 drive steps each, 84 time steps a cycle) | 103 s (about 33 s a sweep) |
+| pa | A sweep at code 8, the trim from the three rail currents, a confirming sweep and, when an onset is outside its window, one corrective sweep (25 drive steps each, 84 time steps a cycle) | 84 s (about 30 s a sweep) |
 | ac | S-parameters at the quiescent point, K from 0.1 to 10 GHz | 29 s |
 | ac_on | The same with both peaking gates held at 0.7 V through 10 uH | 30 s |
 | spectrum | 96 cycles at P_rated after 20 ns, largest non-harmonic line up to 12.5 GHz | 47 s |
@@ -189,12 +251,16 @@ the schematic before every run.
 | settle | Peaking gate biases and cascode voltages over 280 ns after a step of drive from none to P_rated | 122 s |
 | loop | bias_gen's PTAT and Vbe-current loops, each broken at a mirror gate | 27 s |
 | drain | Each cell's drain capacitance at rest | 24 s |
+| ripple | Peak-to-peak ripple of vcas_m and vcas_p over the last ten of 60 cycles at P_rated + 3 dB, code 8 | 40 s |
+| fit | The cell model's fit, then the drain bench and its gate twin and the main idle with kowhai_cell in place, against the extracted core | 120 s |
+| model | The fit, the pa bench's sweep at code 8, trim and trimmed sweep on the transistors, then the trimmed sweep with kowhai_cell at 2.2, 2.3, 2.4, 2.5 and 2.6 GHz | 366 s (273 s on one core at ss_hot) |
 | density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
 
 The times are wall-clock times of `signoff sim` at tt on one thread, taken while other runs
-shared the machine (pa and settle were timed again after their last change). Each run that simulates the core first spends 20 to 30 s matching its merged
-extraction against the schematic, so ac, for example, takes under 3 s with `--schematic`. The
-whole of `.ci/run` on a fresh clone took 447 s on 8 cores, of which `make signoff` took 400 s.
+shared the machine. The model bench's time at ss_hot is the sum of its fit and sweeps in the
+sign-off run, one ngspice process at a time. Each run that simulates the core first spends 20
+to 30 s matching its merged extraction against the schematic, so ac, for example, takes under
+3 s with `--schematic`. CI_TIME_SENTENCE
 
 ## Recorded runs
 
@@ -345,7 +411,8 @@ A missing or garbled capture stops the trim with an error.
 | layout/ | core.tcl (the core in Magic), merge.tcl (merged extraction) and png.py (layout picture) |
 | design/ | The design procedure |
 | trim/ | The production trim |
-| benches/ | ngspice decks, the Tcl of the pa and loop benches, records.tcl for the recorded runs, onset_study.tcl for the onset study and crossed.tcl for the crossed corners, which share the parallel runner in runs.tcl |
+| model/ | kowhai_cell.va (the cell model) and fit.tcl (its fitter and the model netlist) |
+| benches/ | ngspice decks, the Tcl of the pa, model, fit and loop benches (pa and model share sweep.tcl), records.tcl for the recorded runs, onset_study.tcl for the onset study and crossed.tcl for the crossed corners, which share the parallel runner in runs.tcl |
 | signoff/ | kowhai.toml, core.toml, the copy of the locked limits, and pending |
 | tests/ | Own tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design_review.rst, failures.md, results.tcl and the layout picture |
+| doc/ | datasheet.md with its curves and their generator datasheet.tcl, design_review.rst, failures.md, results.tcl and the layout picture |

@@ -111,7 +111,7 @@ that the run did not produce is written as "not run", and "tt only" marks a figu
 run judged at tt alone.
 
 <!-- characteristics: written by doc/datasheet.tcl -->
-Written by doc/datasheet.tcl from the design run (signoff sim) in build/runs/pa, benches ac, pa, quiescent.
+Written by doc/datasheet.tcl from the sign-off run in build/signoff/kowhai, benches ac, ac_on, bias, drain, fit, loop, model, pa, procedure, quiescent, ripple, settle, spectrum, startup, tran.
 
 | Characteristic | Row | Least | Typical (tt) | Greatest | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -122,10 +122,10 @@ Written by doc/datasheet.tcl from the design run (signoff sim) in build/runs/pa,
 | Peak-2 onset back-off, trimmed | onset2 | 6.00 | 6.61 | 7.36 | dB | pa | extracted core |
 | Small-signal gain | gain | 18.1 | 21.1 | 24.5 | dB | ac | extracted core |
 | Least Rollett K, 0.1 to 10 GHz | stability | 59.6 | 135.6 | 287.9 |  | ac | extracted core |
-| Quiescent current, every rail | iq | 16.6 | 21.4 | 27.0 | mA | quiescent | extracted core |
+| Quiescent current, every rail | iq | tt only | 21.4 | tt only | mA | quiescent | extracted core |
 | Main cell idle current | main_idle | 1.83 | 2.03 | 2.32 | mA | quiescent | extracted core |
-| Least drain efficiency at 12 dB back-off, 2.2 to 2.6 GHz | de_12db_band | not run | not run | not run | % | model | model |
-| Model against transistors, drain efficiency at 12 dB back-off | model_agreement | not run | not run | not run | pts | model | model |
+| Least drain efficiency at 12 dB back-off, 2.2 to 2.6 GHz | de_12db_band | 8.0 | 17.6 | 23.3 | % | model | model |
+| Model against transistors, drain efficiency at 12 dB back-off | model_agreement | 0.18 | 0.52 | 1.39 | pts | model | model |
 <!-- end of characteristics -->
 
 The figures are defined as follows:
@@ -181,7 +181,10 @@ on, most at ss_hot.
 
 The band curve comes from the cell model, with the real driver, splitter and combiner. The
 dotted line marks 14%, the least drain efficiency at 12 dB back-off that the specification
-allows from 2.2 to 2.6 GHz.
+allows from 2.2 to 2.6 GHz. The model is kowhai_cell, fitted at each corner to the extracted
+cells, and at 2.4 GHz its drain efficiency at 12 dB back-off lies within 1.4 points of the
+transistors' while its Psat lies about 1 dB high. Above 2.5 GHz at the slow corners the gates
+lose swing in the driver and splitter, and the efficiency falls below 14%.
 
 ## Production trim
 
@@ -258,7 +261,11 @@ README.md reports, on the extracted core, unless the row says otherwise.
 | gate_compression | The gates are 2.2 to 3.1 dB below their small-signal lines at P_rated against 1 dB, because the splitter's common node and arms detune as the gate capacitance grows. |
 | onset2_centred | Code 8 puts onset2 4.5 dB early at tt, because the compressed gates reach the onset swing early and peak-2's gate cannot go deeper than the sink's headroom. |
 | code2_range, code2_range_mismatch | The trim picks code 15 for peak-2 at every corner and in every mismatch sample, which leaves no range for spread. |
-| de_12db_band, model_agreement | The Verilog-A cell model, its fitter, its bench and its planted fault are not built yet. |
+| de_12db_band | The model gives 8.0% at ss_hot and 11.3% at ss_cold at 2.6 GHz against 14%, because the driver and splitter lose 1 to 5 dB of gate swing above 2.4 GHz at the slow corners. The transistors give 7.0 and 9.6% there. |
+| psat_error | The model's Psat at 2.4 GHz lies 0.85 to 1.17 dB above the transistors' against 0.3 dB, so the band figures are optimistic by about that much in output power. |
+| fit_error, cap_error, beta_spread | Peak-2's current fit is 3.3 to 3.7% RMS at four corners against 3%, the main's drain capacitance with the model reads 2.4 to 4.2% low against 2%, and the fitted beta per um spreads by up to 107% against 20%. |
+| cascode_ripple | vcas_m and vcas_p ripple by 0.39 to 0.65 V peak to peak at P_rated + 3 dB against 0.1 V, because decoupling that held them made the output stage unstable near 9 GHz. |
+| combiner_c14_c23_exchanged | The planted combiner fault cannot be judged while de_12db_band is missed without it. |
 | de_12db_stretch | Stretch row, 22.3% at ss_hot and 29.3% at tt against 25%. |
 | ampm | Stretch row, 11.3 deg at tt and 19.1 deg at ss_hot against 10 deg, because the output phase leads as the peaking cells turn on. |
 | linear_input_path | Neither of the two linear input paths that were built is in the design, because the cells, combiner and splitter must be sized together so that the output saturates within the linear swing. |
