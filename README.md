@@ -253,14 +253,17 @@ the schematic before every run.
 | drain | Each cell's drain capacitance at rest | 24 s |
 | ripple | Peak-to-peak ripple of vcas_m and vcas_p over the last ten of 60 cycles at P_rated + 3 dB, code 8 | 40 s |
 | fit | The cell model's fit, then the drain bench and its gate twin and the main idle with kowhai_cell in place, against the extracted core | 120 s |
-| model | The fit, the pa bench's sweep at code 8, trim and trimmed sweep on the transistors, then the trimmed sweep with kowhai_cell at 2.2, 2.3, 2.4, 2.5 and 2.6 GHz | 366 s (273 s on one core at ss_hot) |
+| model | The fit, the pa bench's sweep at code 8, trim and trimmed sweep on the transistors, then the trimmed sweep with kowhai_cell at 2.2, 2.3, 2.4, 2.5 and 2.6 GHz | 366 s (217 s at ss_hot in the CI run) |
 | density, mim | Cascode current density and MIM capacitance that the design procedure uses | under 2 s |
 
 The times are wall-clock times of `signoff sim` at tt on one thread, taken while other runs
 shared the machine. The model bench's time at ss_hot is the sum of its fit and sweeps in the
 sign-off run, one ngspice process at a time. Each run that simulates the core first spends 20
 to 30 s matching its merged extraction against the schematic, so ac, for example, takes under
-3 s with `--schematic`. CI_TIME_SENTENCE
+3 s with `--schematic`. The whole of `.ci/run` on a fresh clone with an empty HOME took
+1138 s on 8 cores, of which `make signoff` took 1087 s, with 425 s for the rows of
+signoff/kowhai.toml and 574 s for the reruns of its planted faults, which run the model bench
+at every corner. That is within the 30 minutes allowed.
 
 ## Recorded runs
 
