@@ -10,6 +10,11 @@ proc devices::read_lines {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return [join_lines $text]
+}
+
+# Split SPICE text into trimmed lines, continuations joined
+proc devices::join_lines {text} {
     set joined {}
     foreach line [split $text \n] {
         set line [string trim $line]

@@ -1,6 +1,7 @@
 # Cell model fitter
 
 package require math::optimize
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches devices.tcl]
 
 namespace eval fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -650,17 +651,15 @@ proc fit::slurp {path} {
     return $text
 }
 
-# Join SPICE continuation lines
-proc fit::logical_lines {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[string match +* [string trimleft $line]] && [llength $result]} {
-            lset result end "[lindex $result end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend result $line
-        }
+# A .subckt or .ends line of a level renamed to NAME_model, or empty for any other line
+proc fit::renamed_level {words name} {
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
+        return [join [lreplace $words 1 1 ${name}_model]]
+    } elseif {$first eq ".ends"} {
+        return ".ends ${name}_model"
     }
-    return $result
+    return ""
 }
 
 # Model card of one cell
@@ -679,14 +678,12 @@ proc fit::model_text {core_text pa_text} {
     variable cells
     set found {}
     set lines {}
-    foreach line [logical_lines $core_text] {
+    foreach line [devices::join_lines $core_text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "kowhai_core"} {
-            lset words 1 kowhai_core_model
-            set line [join $words]
-        } elseif {$first eq ".ends"} {
-            set line ".ends kowhai_core_model"
+        set level [renamed_level $words kowhai_core]
+        if {$level ne ""} {
+            set line $level
         } else {
             foreach {cell info} $cells {
                 if {$first eq [dict get $info instance]} {
@@ -709,14 +706,12 @@ proc fit::model_text {core_text pa_text} {
         }
     }
     set replaced 0
-    foreach line [logical_lines $pa_text] {
+    foreach line [devices::join_lines $pa_text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "kowhai_pa"} {
-            lset words 1 kowhai_pa_model
-            set line [join $words]
-        } elseif {$first eq ".ends"} {
-            set line ".ends kowhai_pa_model"
+        set level [renamed_level $words kowhai_pa]
+        if {$level ne ""} {
+            set line $level
         } elseif {[string match x* $first] && [string tolower [lindex $words end]] eq "kowhai_core"} {
             lset words end kowhai_core_model
             set line [join $words]
