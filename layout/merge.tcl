@@ -33,8 +33,9 @@ proc merge::device {line} {
 }
 
 # Merge every set of single-finger MOS devices that share all four nodes, length and width
-# Each set becomes one device of the summed width with one finger a device, as the schematic
-# gives a multi-finger transistor, so the models bin and draw mismatch on the same size.
+# Each set becomes one finger of their mean junction areas, copied N times with m, and mult = N
+# scales its mismatch as N fingers. One device with nf = N is not the same circuit, because
+# the kit's body resistors are fixed per instance and would then carry N fingers' junctions.
 proc merge::fingers {lines} {
     set kept {}
     set groups {}
@@ -96,9 +97,13 @@ proc merge::fingers {lines} {
         lassign $key model drain gate source body length width
         set group [dict get $groups $key]
         set count [dict get $group count]
-        lappend merged [format "XM%d %s %s %s %s %s l=%s w=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
-            $index $drain $gate $source $body $model $length [expr {$width * $count}] $count \
-            [dict get $group ad] [dict get $group as] [dict get $group pd] [dict get $group ps]]
+        set mean {}
+        foreach key {ad as pd ps} {
+            dict set mean $key [expr {[dict get $group $key] / $count}]
+        }
+        lappend merged [format "XM%d %s %s %s %s %s l=%s w=%.6g ad=%.6g as=%.6g pd=%.6g ps=%.6g m=%d mult=%d" \
+            $index $drain $gate $source $body $model $length $width \
+            [dict get $mean ad] [dict get $mean as] [dict get $mean pd] [dict get $mean ps] $count $count]
         incr index
     }
     set result {}

@@ -204,7 +204,10 @@ prints signoff/pending and then draws the datasheet's curves with `make datashee
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/kowhai.toml pa --corner tt --samples 0`, after `make layout model`. Add `--schematic` to
-simulate the core from its schematic instead. The design procedure prints the combiner, the cell
+simulate the core from its schematic instead. The schematic gives each cell's devices with nf
+fingers, whose junctions then sit behind one finger's body resistors, so its cells show
+several times the drain loss of the drawn core at 2.4 GHz, and it does not stand in for the
+core on stability. The design procedure prints the combiner, the cell
 sizes and the lossy network with `make procedure`, and the known answer with
 `tclsh design/procedure.tcl --lines-only --power-dbm 22 --swing 1 --load 25`.
 
@@ -230,10 +233,12 @@ errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and it
 
 signoff's extraction keeps every finger as a device of its own, which makes a pa sweep take
 about 30 minutes. `make layout` therefore also runs `signoff extract` and layout/merge.tcl,
-which merges parallel fingers into one device of the summed width and finger count, as the
-schematic gives a multi-finger transistor, and keeps every wiring capacitor.
-signoff/kowhai.toml gives that netlist as the core's extraction, and signoff matches it against
-the schematic before every run.
+which writes each set of parallel fingers as one finger of their mean junction areas copied
+with m = N, and with mult = N so that the kit's mismatch scales as N fingers. That is exactly
+the fingers in parallel, and every wiring capacitor is kept. One device with nf = N would not
+be, because the kit's body resistors are fixed per instance and would carry the junctions of
+all N fingers. signoff/kowhai.toml gives the merged netlist as the core's extraction, and
+signoff matches it against the schematic before every run.
 
 ## Benches
 
