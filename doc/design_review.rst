@@ -26,16 +26,16 @@ First review of the plan
      - A 6 mA main idle keeps the main in class A at 12 dB back-off, so DE there is 12 to 18%
        at ss_hot.
      - Main idle 2 mA at tt and at most 2.6 mA at any corner, peaks below 0.1 mA.
-     - pa de_12db at every corner (met, 22.3% at ss_hot). Own rows main_idle, peak1_idle and
-       peak2_idle from the quiescent bench at every corner, all met (the main idles at 1.83 to
-       2.32 mA). The sweep of de_12db against main idle is the recorded run `make idle-sweep`.
+     - pa de_12db at every corner (met, 23.8% at ss_hot). Own rows main_idle, peak1_idle and
+       peak2_idle from the quiescent bench at every corner, all met (the main idles at 1.77 to
+       2.38 mA). The sweep of de_12db against main idle is the recorded run `make idle-sweep`.
    * - DR2
      - serious
      - A constant-gm reference makes the class-C depth drift 14 to 48% with temperature, which
        moves onset2 late at ss_hot and fails function there.
      - Op-amp-free bandgap, level shifts that are V_BG times a ratio of res_high_po, PTAT
        driver bias, peaking replicas near their cells' crest density at onset.
-     - tran (function) at every corner, met with 18.5 dBm at ss_hot. The untrimmed onset errors
+     - tran (function) at every corner, met with 18.9 dBm at ss_hot. The untrimmed onset errors
        are printed at every corner by pa. The bias bench prints each gate bias at codes 0, 8
        and 15 at every corner, which covers -40, 27 and 85 C.
    * - DR3
@@ -46,8 +46,8 @@ First review of the plan
        times its share, P_rated is frozen at ss_hot with 1 dB of overdrive.
      - The procedure prints Psat and each cell's load at both capacitor corners, with each
        current raised until its drain reaches the swing (17.8 dBm at the slow swing, 17.76 dBm
-       with the slow corners' high capacitors). pa at ss_cold and ss_hot (Psat 19.8 and
-       18.0 dBm). Psat against onset2 with trim2 moved two codes
+       with the slow corners' high capacitors). pa at ss_cold and ss_hot (Psat 20.3 and
+       18.5 dBm). Psat against onset2 with trim2 moved two codes
        either side is the recorded run `make onset2-sweep`.
    * - DR4
      - serious
@@ -57,8 +57,8 @@ First review of the plan
        separate decoupled vcas_m, vcas_p and vcas_d, the 1.98 V rule up to P_rated + 3 dB.
      - The bias bench at every corner with own rows sink_headroom_code8 and
        sink_headroom_code15, and the pa bench's largest terminal-pair voltage (own row
-       nfet_stress). All three are open: 0.103 V at code 8 at ff_hot, the top codes unusable,
-       and 2.50 V of stress at ff_hot, of which 2.40 V is reached by P_rated itself.
+       nfet_stress). All three are open: 0.101 V at code 8 at ff_hot, the top codes unusable,
+       and 2.66 V of stress at ff_hot, of which 2.52 V is reached by P_rated itself.
    * - DR5
      - serious
      - A binary DAC is linear in volts while the onset moves as 20 log of the depth, so the
@@ -75,7 +75,7 @@ First review of the plan
        12 dB back-off at 2.2 GHz falls to 13.5%.
      - vcas_m near 2.5 V, at most 0.35 pF on node 1, the combiner centred near 2.3 GHz.
      - The drain bench prints each cell's drain capacitance on the extracted core (own row
-       main_drain_cap, met with 322 fF at tt and 333 fF at ss_hot, since the main's cascode
+       main_drain_cap, met with 320 fF at tt and 331 fF at ss_hot, since the main's cascode
        device was narrowed to 600 um). The procedure absorbs
        the extracted drain capacitance into L1 to L3 and prints the passive efficiency from 2.2
        to 2.6 GHz with ideal currents (53% at 12 dB back-off at 2.2 GHz). The model's band row
@@ -86,8 +86,8 @@ First review of the plan
      - Thirteen pa runs of five sweeps at 90 s, and more when extracted, overrun the CI budget.
      - One sweep at code 8 plus one confirming sweep, a non-uniform drive grid, gate feeds below
        2 ns, at most 60 s a sweep at tt, faults on short benches.
-     - Every bench is timed at tt in README.md (about 33 s a pa sweep on the extracted core,
-       whose parallel fingers are merged for simulation). The whole CI is timed in README.md.
+     - Every bench is timed at tt in README.md (about 30 s a pa sweep on the extracted core,
+       whose parallel fingers are merged exactly for simulation). The whole CI is timed in README.md.
    * - DR8
      - minor
      - K is judged at the quiescent point, where the peaks' transconductance is far below its
@@ -151,7 +151,7 @@ Review of the first cut, and of the plan's revision
      - At P_rated the gates are 3.4 to 3.7 dB (peak-1 4.6 to 5.0 dB) below their small-signal
        lines, the trim runs code2 to 15, and the trim costs 0.9 to 1.2 dB of Psat.
      - Driver and splitter keep each gate within 1 dB of its line at P_rated at every corner.
-     - Own row gate_compression from pa at every corner (2.2 to 3.1 dB, open), with
+     - Own row gate_compression from pa at every corner (2.1 to 4.5 dB, open), with
        psat_code8_dbm printed beside psat_dbm. Two linear input paths were built and neither
        is landed (doc/failures.md): one with resized cells lowered Psat to 14.9 dBm, and one
        for the present cells held the gates within 1.7 dB only 4 dB below the rated drive,
@@ -161,8 +161,8 @@ Review of the first cut, and of the plan's revision
      - Each gbias node is fed through 150 to 180 kohm into about 8 pF, so the peaks' bias sags
        during a sweep and four times longer steps move Psat by 0.28 dB.
      - Gate-bias nodes settle within 5 mV in 20 ns after a drive step.
-     - Own row bias_settle from the settle bench at every corner, met with 9 to 17 ns by cascode
-       replicas with followers and DACs of 33 and 54 uA units into 560 ohm. The same bench
+     - Own row bias_settle from the settle bench at every corner, met with 10 to 17 ns by cascode
+       replicas with followers and DACs of 35 and 54 uA units into 560 ohm. The same bench
        showed the cascode voltages sagging by 0.1 V for 220 ns after a step, which a follower on
        vcas_p and a stiffer string fixed (own row cascode_settle, met with 10 to 16 ns). The run
        with four times longer steps, `make convergence`, now keeps every figure within its
@@ -172,9 +172,9 @@ Review of the first cut, and of the plan's revision
      - Code 8 puts onset1 1.7 to 2.5 dB and onset2 4.7 to 5.2 dB early, and the trim picks codes
        12 to 15 everywhere.
      - Code 8 lands each onset within 1 dB at tt.
-     - Own rows onset1_centred and onset2_centred at tt (-0.03 dB, met, and 4.5 dB, open),
-       code1_range and code2_range at every corner and under mismatch. Peak-1's codes are 7 to 9
-       (met), and peak-2 stays at code 15 (open).
+     - Own rows onset1_centred and onset2_centred at tt (0.00 dB, met, and 5.4 dB, open),
+       code1_range and code2_range at every corner and under mismatch. Peak-1's codes are 6 to 11 over the corners and 7 to 9 under
+       mismatch (met), and peak-2 stays at code 15 (open).
    * - FC4
      - serious
      - nfet_01v8 stress up to 2.33 V, main idle 2.86 mA at ff_hot, peak-2 bias below the sink's
@@ -202,7 +202,7 @@ Review of the first cut, and of the plan's revision
      - With linear gates the DAC floor caps peak-2's swing near 0.5 V, and a 3250 um peak-2
        runs short at ss_hot.
      - Peak-2 sized for 0.15 to 0.2 V of crest overdrive at ss_hot at a swing near 0.6 V.
-     - psat at ss_hot after trim (18.0 dBm), the sink_headroom rows and the code rows. A 13 mm
+     - psat at ss_hot after trim (18.5 dBm), the sink_headroom rows and the code rows. A 13 mm
        peak-2 was built with the linear input path and is not landed. `make onset-study` drives
        the cells' gates from ideal sources: with the gate at the sink's floor, onset2 at ff_hot
        stays at 4.9 to 5.0 dB for every peak-2 from 6.5 to 13 mm, and those sizes give 15.9 to
@@ -212,14 +212,14 @@ Review of the first cut, and of the plan's revision
      - Linear gates pass 3 dB of overdrive on to the gates, which puts 2.4 to 2.5 V across the
        main's and peak-1's nfet_01v8 at ff_hot.
      - Swing ceilings from the stress rule at ff_hot and P_rated + 3 dB.
-     - nfet_stress at every corner up to P_rated + 3 dB (2.50 V at ff_hot, open).
+     - nfet_stress at every corner up to P_rated + 3 dB (2.66 V at ff_hot, open).
    * - RV3
      - serious
      - Holding each gate's phase by damping alone needs more power than the driver has.
      - Shrink the gates' change of capacitance first, then damp, with the driver sized at
        ss_cold.
-     - Own row gate_phase from pa at every corner, met with 6.7 to 8.4 deg after peak-1's lag
-       node was retuned and damped with 80 ohm, and ampm (stretch, 11 to 19 deg, which the
+     - Own row gate_phase from pa at every corner, met with 5.4 to 9.1 deg after peak-1's lag
+       node was retuned and damped with 80 ohm, and ampm (stretch, 11 to 18 deg, which the
        damping made worse at tt). A compensating pfet capacitor on g_p2 was tried and fell by
        at most 10% of its own capacitance over the swing, so it was left out
        (doc/failures.md).
@@ -238,7 +238,7 @@ Review of the first cut, and of the plan's revision
      - minor
      - The revision left the main idle at ff (2.65 to 2.86 mA) unaddressed.
      - Bring the main replica's drain to the voltage that the cell's lower device sees.
-     - main_idle at every corner, met with 2.31 mA at ff_hot. Each replica is now a cascode copy
+     - main_idle at every corner, met with 2.38 mA at ff_hot. Each replica is now a cascode copy
        of its cell in the cell's finger width.
 
 Review of the drawn core, and of the plan for the model
@@ -262,10 +262,10 @@ Review of the drawn core, and of the plan for the model
        kept: the decoupling that met the ripple made K fall below 1 at 8.4 to 10 GHz
        (doc/failures.md, Cascode decoupling that made the output stage unstable).
      - The ripple bench prints the peak-to-peak ripple of vcas_m and vcas_p at every corner
-       (own row cascode_ripple, 0.39 to 0.65 V, pending). cascode_settle stays met. With the
-       decoupling, nfet_stress fell from 2.19 to 2.16 V at tt and from 2.50 to 2.44 V at
-       ff_hot, and K fell below 1, so stability and stability_peaks_on stay met only without
-       it.
+       and of peak-2's own cascode gate (own row cascode_ripple, 0.26 to 0.67 V, pending).
+       cascode_settle stays met. With the decoupling, on the first merge of the extracted
+       fingers, nfet_stress fell from 2.19 to 2.16 V at tt and from 2.50 to 2.44 V at ff_hot,
+       and K fell below 1.
    * - DC2
      - serious
      - gbias_p2 swings 0.036 to 0.194 V at ff_hot, so the DAC sink leaves saturation every
@@ -276,6 +276,12 @@ Review of the drawn core, and of the plan for the model
        at ff_hot, and was built with the decoupling of DC1 and left out with it.
      - The pa bench prints gbias_p2_min_v, the least value over the cycles at P_rated at the
        trimmed code, at every corner (own row gbias_p2_floor, 0.105 V, pending).
+   * - DC3
+     - serious
+     - With fingers merged exactly, K falls to -2471 to -6252 from 6.2 to 10 GHz at every
+       corner.
+     - A 6 ohm met1 stopper on peak-2's cascode gate.
+     - ac and ac_on at every corner (K 34 and 66.9 or more).
    * - MR1
      - serious
      - The fitter reads the capacitances at the core's ports, which carry the extraction's
@@ -284,7 +290,7 @@ Review of the drawn core, and of the plan for the model
        cells replaced by kowhai_cell and every other device as the schematic has it.
      - The fit bench's cap_error at every corner (own row, 2%), from the drain bench and its
        gate twin with kowhai_cell in place: every gate and the peaks' drains agree within
-       0.2%, and the main's drain reads 2.4 to 4.2% low (pending, doc/failures.md).
+       0.2%, and the main's drain reads 2.1 to 3.8% low (pending, doc/failures.md).
        tests/test_fit.tcl checks that the model netlist holds no pa_cell and every replica of
        the core.
    * - MR2
@@ -293,7 +299,7 @@ Review of the drawn core, and of the plan for the model
      - Each point's error over the larger of its current and 0.5 mA, with points dense between
        threshold and 1.2 V.
      - Own rows fit_error (3%), idle_error (10%) and psat_error (0.3 dB) at every corner.
-       idle_error is met. fit_error is missed by peak-2 at four corners and psat_error at
+       idle_error is met. fit_error is missed by peak-2 at tt and ss_hot and psat_error at
        every corner, each with its attempts in doc/failures.md (pending).
    * - MR3
      - serious
@@ -303,8 +309,8 @@ Review of the drawn core, and of the plan for the model
        beta_spread_pct.
      - [[fault]] tests/faults/combiner_c14_c23_exchanged.patch with fails = "spec:de_12db_band",
        rerun at every corner. signoff cannot judge it while the row is missed without it at
-       the slow corners (pending), and the model bench run by hand with the patch gives 10.9%
-       at ff_hot and 12.1% at ff_cold against 18.5 and 23.3% without it. Own row beta_spread
+       the slow corners (pending), and the fault's own model runs in the sign-off give 9.8%
+       at ff_hot and 12.3% at ff_cold against 20.5 and 24.1% without it. Own row beta_spread
        (20%, missed at three corners, pending).
        tests/test_fit.tcl fits a table made from known parameters back within 1%.
    * - MR4

@@ -32,6 +32,12 @@ dict set sizes main.pull          {model res_high_po_0p35 w 0.35 l 4.3}
 dict set sizes main.compensation  {side 38 count 1}                                 ;# on ibias_m
 dict set sizes main.decoupling    {side 22 count 1}                                 ;# on vrep_m
 
+# Cascode gate stopper, two met1 segments in series over the drain bus
+# Peak-2's stopper alone holds K above 1 from 0.1 to 10 GHz, against the drain-to-middle coupling
+# of all three cells. Its width carries the gate's 29 mA RMS at P_rated + 3 dB (ff_cold) at the
+# RMS limit of met1.
+dict set sizes peak2.stopper    {model res_generic_m1 w 5.0 l 121}
+
 # Gate feeds
 dict set sizes main.feed        {model res_high_po_1p41 w 1.41 l 3.5}
 dict set sizes peak1.feed       {model res_high_po_1p41 w 1.41 l 3.5}
@@ -40,7 +46,7 @@ dict set sizes peak2.feed       {model res_high_po_5p73 w 5.73 l 4.3}
 # Trim DACs
 # A switch has 2^n fingers for bit n.
 dict set sizes dac1.unit        {model nfet_01v8 w 5 l 0.5 nf 16}
-dict set sizes dac1.reference   {model nfet_01v8 w 4.88 l 0.5 nf 5}
+dict set sizes dac1.reference   {model nfet_01v8 w 4.52 l 0.5 nf 5}
 dict set sizes dac1.switch      {model nfet_01v8 w 6 l 0.15}
 dict set sizes dac1.level_shift {model res_high_po_1p41 w 1.41 l 8.5 units 4 dummies 1}
 dict set sizes dac1.capacitor   {side 32 count 1}
@@ -273,6 +279,18 @@ proc resistor {spec x yc} {
     return [list [expr {$yc + $l * 0.5 + 1.0}] [expr {$yc - $l * 0.5 - 1.0}]]
 }
 
+# Draw a resistor lying along x with the inner edge of its right end at x1 and its bottom at y0
+# Returns the inner edge of its left end. A join must cover a whole end, from the body outwards,
+# or the extraction leaves the uncovered sliver of the end as a floating net.
+proc resistor_along {spec x1 y0} {
+    set cell [device [dict get $spec model] [list w [dict get $spec w] l [dict get $spec l]]]
+    set end [expr {([lindex [cell_size $cell] 1] - [dict get $spec l]) * 0.5}]
+    set x0 [expr {$x1 - [dict get $spec l]}]
+    box values 0 0 0 0
+    getcell $cell 90 child lr parent [at [expr {$x0 - $end}]]um [at $y0]um
+    return $x0
+}
+
 # Return the height of a resistor unit
 proc resistor_height {spec} {
     return [lindex [cell_size [device [dict get $spec model] [list w [dict get $spec w] l [dict get $spec l] guard 0]]] 1]
@@ -477,6 +495,13 @@ proc stack {name head} {
     set drain0 [expr {[lindex $upper_taps end] + 0.29 + 0.6}]
     set drain1 [expr {$drain0 + $bus}]
     set top [expr {$drain1 + 1.0}]
+    if {[dict exists $sizes $name.stopper]} {
+        set stopper [dict get $sizes $name.stopper]
+        set stop_w [dict get $stopper w]
+        set band0 [expr {$drain1 + 0.6}]
+        set band1 [expr {$band0 + $stop_w + 1.0}]
+        set top [expr {$band1 + $stop_w + 1.0}]
+    }
 
     # Draw the rows with their gate straps
     set lower_ends {}
@@ -525,7 +550,17 @@ proc stack {name head} {
     rect metal3 $xr0 $drain0 $xr1 $drain1
     set upper_w [dict get $upper w]
     set cas_bottom [expr {[lindex $upper_centres 0] - $upper_w * 0.5 - 0.16 - $cas_strap}]
-    rect metal1 $r0 $cas_bottom [expr {$r0 + $spine}] $top
+    if {[info exists stopper]} {
+        # Draw the stopper from the spine out and back, its far ends joined, its near end up to the top
+        rect metal1 $r0 $cas_bottom [expr {$r0 + $spine}] [expr {$band0 + $stop_w}]
+        set x0 [resistor_along $stopper $r0 $band0]
+        resistor_along $stopper $r0 $band1
+        rect metal1 [expr {$x0 - 1.0}] $band0 $x0 [expr {$band1 + $stop_w}]
+        rect metal1 $r0 $band1 [expr {$r0 + $spine}] $top
+        puts "$name: cascode gate stopper of two [dict get $stopper l] by $stop_w um met1 segments from x [format %.1f $x0]"
+    } else {
+        rect metal1 $r0 $cas_bottom [expr {$r0 + $spine}] $top
+    }
 
     # Draw the stripes and drop them onto their straps
     set lower_w [dict get $lower w]

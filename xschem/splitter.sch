@@ -35,7 +35,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 3 0 {name=Cpeak2 model=cap_mim_m3_1 W=37
 T {2.9 pF keeps the 300 ohm feed below 2 ns at ss_hot} 150 40 0 0 0.2 0.2 {}
 N 230 0 500 0 {}
 N -100 300 -30 300 {}
-C {coil.sym} 0 300 3 0 {name=Llag L=5.0n}
+C {coil.sym} 0 300 3 0 {name=Llag L=5.2n}
 T {tunes the lag node to the gate at mid drive, so g_p1 stays near -90 deg} -60 240 0 0 0.2 0.2 {}
 N 30 300 170 300 {}
 N 100 300 100 330 {}

@@ -92,13 +92,13 @@ the drive swept up to P_rated + 3 dB:
 
 | Limit | Rating | Reached (least to greatest over the corners) |
 |---|---|---|
-| Voltage across any terminal pair of an nfet_01v8 | 1.98 V | 1.95 to 2.50 V |
+| Voltage across any terminal pair of an nfet_01v8 | 1.98 V | 2.06 to 2.66 V |
 | Drain voltage of an nfet_g5v0d10v5 | 10.5 V | 6.1 to 7.7 V |
 
 Both figures come from the pa bench on the extracted core, in the sign-off run that
-README.md reports. The nfet_01v8 limit is exceeded at four of the five corners (2.19 V at tt),
-and at ff_hot it is still exceeded (2.40 V) with the drive held at P_rated, so the lifetime of
-the peaking cells is not established while the row nfet_stress is open. No run drives the
+README.md reports. The nfet_01v8 limit is exceeded at every corner (2.34 V at tt), and at
+ff_hot it is still exceeded (2.52 V) with the trimmed sweep stopped at P_rated, so the lifetime
+of the cells is not established while the row nfet_stress is open. No run drives the
 macro beyond P_rated + 3 dB.
 
 ## Characteristics
@@ -115,17 +115,17 @@ Written by doc/datasheet.tcl from the sign-off run in build/signoff/kowhai, benc
 
 | Characteristic | Row | Least | Typical (tt) | Greatest | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Saturated output power | psat | 18.02 | 20.26 | 21.56 | dBm | pa | extracted core |
-| Peak drain efficiency | de_peak | 37.3 | 45.8 | 48.2 | % | pa | extracted core |
-| Drain efficiency at 12 dB back-off | de_12db | 22.3 | 29.3 | 34.2 | % | pa | extracted core |
-| Peak-1 onset back-off, trimmed | onset1 | 9.48 | 9.57 | 9.68 | dB | pa | extracted core |
-| Peak-2 onset back-off, trimmed | onset2 | 6.00 | 6.61 | 7.36 | dB | pa | extracted core |
-| Small-signal gain | gain | 18.1 | 21.1 | 24.5 | dB | ac | extracted core |
-| Least Rollett K, 0.1 to 10 GHz | stability | 59.6 | 135.6 | 287.9 |  | ac | extracted core |
+| Saturated output power | psat | 18.54 | 20.77 | 21.98 | dBm | pa | extracted core |
+| Peak drain efficiency | de_peak | 38.3 | 46.2 | 49.4 | % | pa | extracted core |
+| Drain efficiency at 12 dB back-off | de_12db | 23.8 | 31.0 | 35.3 | % | pa | extracted core |
+| Peak-1 onset back-off, trimmed | onset1 | 9.35 | 9.68 | 9.79 | dB | pa | extracted core |
+| Peak-2 onset back-off, trimmed | onset2 | 7.53 | 7.66 | 8.05 | dB | pa | extracted core |
+| Small-signal gain | gain | 19.5 | 22.2 | 25.3 | dB | ac | extracted core |
+| Least Rollett K, 0.1 to 10 GHz | stability | 34.0 | 90.8 | 185.8 |  | ac | extracted core |
 | Quiescent current, every rail | iq | tt only | 21.4 | tt only | mA | quiescent | extracted core |
-| Main cell idle current | main_idle | 1.83 | 2.03 | 2.32 | mA | quiescent | extracted core |
-| Least drain efficiency at 12 dB back-off, 2.2 to 2.6 GHz | de_12db_band | 8.0 | 17.6 | 23.3 | % | model | model |
-| Model against transistors, drain efficiency at 12 dB back-off | model_agreement | 0.18 | 0.52 | 1.39 | pts | model | model |
+| Main cell idle current | main_idle | 1.77 | 2.03 | 2.38 | mA | quiescent | extracted core |
+| Least drain efficiency at 12 dB back-off, 2.2 to 2.6 GHz | de_12db_band | 7.4 | 15.9 | 24.1 | % | model | model |
+| Model against transistors, drain efficiency at 12 dB back-off | model_agreement | 0.02 | 0.4 | 0.86 | pts | model | model |
 <!-- end of characteristics -->
 
 The figures are defined as follows:
@@ -157,7 +157,7 @@ the last `make signoff` with `make datasheet`, which writes them to build/datash
 
 ![Output power and drain efficiency against input power](output_power.png)
 
-The output rises with a gain near 21 dB at tt until the main cell nears saturation. With
+The output rises with a gain near 23 dB at tt until the main cell nears saturation. With
 peak-2 off, the output voltage is set by the main current alone, so the gain compresses as the
 output nears 6 dB below Psat and recovers only when peak-2 turns on.
 
@@ -182,8 +182,8 @@ on, most at ss_hot.
 The band curve comes from the cell model, with the real driver, splitter and combiner. The
 dotted line marks 14%, the least drain efficiency at 12 dB back-off that the specification
 allows from 2.2 to 2.6 GHz. The model is kowhai_cell, fitted at each corner to the extracted
-cells, and at 2.4 GHz its drain efficiency at 12 dB back-off lies within 1.4 points of the
-transistors' while its Psat lies about 1 dB high. Above 2.5 GHz at the slow corners the gates
+cells, and at 2.4 GHz its drain efficiency at 12 dB back-off lies within 0.9 points of the
+transistors' while its Psat lies 0.65 to 0.91 dB high. Above 2.5 GHz at the slow corners the gates
 lose swing in the driver and splitter, and the efficiency falls below 14%.
 
 ## Production trim
@@ -217,10 +217,10 @@ folder, extracted core) gives:
 
 ```
 code1 = 8
-onset1_backoff_db = 9.471
+onset1_backoff_db = 9.502
 code1_at_limit = 0
 code2 = 15
-onset2_backoff_db = 7.961
+onset2_backoff_db = 8.891
 code2_at_limit = 1
 ```
 
@@ -242,7 +242,8 @@ orientation and finger width, and the DAC units are interleaved with dummies at 
 Every port is labelled on metal in the top cell. signoff/core.toml checks the core alone for
 zero DRC errors in the PDK's KLayout deck and in Magic's full rules, for an LVS match, and for
 its area, which is 81776 um2 against the 120000 um2 allowed in the sign-off run that README.md
-reports. The picture is drawn
+reports. Peak-2's cascode gate reaches vcas_p through a 6 ohm stopper of two met1 resistor
+segments, which keeps the amplifier unconditionally stable from 0.1 to 10 GHz. The picture is drawn
 by layout/png.py with KLayout (`make doc/core_layout.png`).
 
 ## Open rows
@@ -252,22 +253,22 @@ README.md reports, on the extracted core, unless the row says otherwise.
 
 | Row | Reason |
 |---|---|
-| onset2 | Out of reach within this architecture, and marked so in the locked limits. Peak-2 can only be placed on the input axis, and the class-C depth that places it at 3.5 dB would put its gate bias below the DAC sink's floor near 0.105 V at ff_hot, so the trimmed onset stays at 6.0 to 7.4 dB. |
-| onset2_mismatch | Out of reach for the same reason, at 6.02 to 6.85 dB over the eight mismatch samples at tt. |
-| gbias_p2_floor | Peak-2's gate bias falls to 0.016 to 0.066 V over a cycle at P_rated at the trimmed code, below the DAC sink's 0.105 V (pa bench, extracted core, in the run that the characteristics table names). |
-| nfet_stress | The peaking gates swing to about -1 V at P_rated + 3 dB while their mid nodes sit near vcas_p minus a threshold, which gives 2.19 V at tt and 2.50 V at ff_hot against 1.98 V. |
-| sink_headroom_code8 | Peak-2's gate bias at code 8 is 0.103 V at ff_hot, below the DAC sink's 0.105 V. |
-| sink_headroom_code15 | Peak-2's gate bias at code 15 is 0.055 to 0.101 V, below the DAC sink's 0.105 V at every corner. |
-| gate_compression | The gates are 2.2 to 3.1 dB below their small-signal lines at P_rated against 1 dB, because the splitter's common node and arms detune as the gate capacitance grows. |
-| onset2_centred | Code 8 puts onset2 4.5 dB early at tt, because the compressed gates reach the onset swing early and peak-2's gate cannot go deeper than the sink's headroom. |
+| onset2 | Out of reach within this architecture, and marked so in the locked limits. Peak-2 can only be placed on the input axis, and the class-C depth that places it at 3.5 dB would put its gate bias below the DAC sink's floor near 0.105 V at ff_hot, so the trimmed onset stays at 7.5 to 8.1 dB. |
+| onset2_mismatch | Out of reach for the same reason, at 6.96 to 7.91 dB over the eight mismatch samples at tt. |
+| gbias_p2_floor | Peak-2's gate bias falls to 0.013 to 0.065 V over a cycle at P_rated at the trimmed code, below the DAC sink's 0.105 V. |
+| nfet_stress | The main's gate swings below 0 V at P_rated + 3 dB while its middle node rises toward vcas_m minus a threshold, which gives 2.06 V at ss_cold, 2.34 V at tt and 2.66 V at ff_hot against 1.98 V. Peak-2's lower device reaches 2.00 to 2.46 V. |
+| sink_headroom_code8 | Peak-2's gate bias at code 8 is 0.101 V at ff_hot, below the DAC sink's 0.105 V. |
+| sink_headroom_code15 | Peak-2's gate bias at code 15 is 0.054 to 0.104 V, below the DAC sink's 0.105 V at every corner. |
+| gate_compression | The gates are 2.1 to 4.5 dB below their small-signal lines at P_rated against 1 dB, because the splitter's common node and arms detune as the gate capacitance grows. |
+| onset2_centred | Code 8 puts onset2 5.4 dB early at tt, because the compressed gates reach the onset swing early and peak-2's gate cannot go deeper than the sink's headroom. |
 | code2_range, code2_range_mismatch | The trim picks code 15 for peak-2 at every corner and in every mismatch sample, which leaves no range for spread. |
-| de_12db_band | The model gives 8.0% at ss_hot and 11.3% at ss_cold at 2.6 GHz against 14%, because the driver and splitter lose 1 to 5 dB of gate swing above 2.4 GHz at the slow corners. The transistors give 7.0 and 9.6% there. |
-| psat_error | The model's Psat at 2.4 GHz lies 0.85 to 1.17 dB above the transistors' against 0.3 dB, so the band figures are optimistic by about that much in output power. |
-| fit_error, cap_error, beta_spread | Peak-2's current fit is 3.3 to 3.7% RMS at four corners against 3%, the main's drain capacitance with the model reads 2.4 to 4.2% low against 2%, and the fitted beta per um spreads by up to 107% against 20%. |
-| cascode_ripple | vcas_m and vcas_p ripple by 0.39 to 0.65 V peak to peak at P_rated + 3 dB against 0.1 V, because decoupling that held them made the output stage unstable near 9 GHz. |
+| de_12db_band | The model gives 9.7% at ss_cold and 7.4% at ss_hot at 2.6 GHz against 14%, because the driver and splitter lose gate swing above 2.4 GHz at the slow corners. |
+| psat_error | The model's Psat at 2.4 GHz lies 0.65 to 0.91 dB above the transistors' against 0.3 dB, so the band figures are optimistic by about that much in output power. |
+| fit_error, cap_error, beta_spread | Peak-2's current fit is 3.09% RMS at tt and 3.43% at ss_hot against 3%, the main's drain capacitance with the model reads 2.1 to 3.8% low against 2%, and the fitted beta per um spreads by up to 126% against 20%. |
+| cascode_ripple | vcas_m, vcas_p and peak-2's own cascode gate ripple by 0.26 to 0.67 V peak to peak at P_rated + 3 dB against 0.1 V, because decoupling that held them made the output stage unstable. |
 | combiner_c14_c23_exchanged | The planted combiner fault cannot be judged while de_12db_band is missed without it. |
-| de_12db_stretch | Stretch row, 22.3% at ss_hot and 29.3% at tt against 25%. |
-| ampm | Stretch row, 11.3 deg at tt and 19.1 deg at ss_hot against 10 deg, because the output phase leads as the peaking cells turn on. |
+| de_12db_stretch | Stretch row, 23.8% at ss_hot and 31.0% at tt against 25%. |
+| ampm | Stretch row, 12.9 deg at tt and 18.0 deg at ss_hot against 10 deg, because the output phase leads as the peaking cells turn on. |
 | linear_input_path | Neither of the two linear input paths that were built is in the design, because the cells, combiner and splitter must be sized together so that the output saturates within the linear swing. |
-| splitter_loss | The splitter loses 3.8 dB beyond the ideal split at tt at P_rated against 2 dB, measured with probes inside the splitter, since no bench prints it. |
-| crossed_corners | At the crossed corners of `make crossed`, peak-2's gate bias at code 8 is 0.091 to 0.104 V at four fast or skewed hot corners, and the output is 16.97 dBm at slow devices, 3.0 V, 85 C with low passives. |
+| splitter_loss | The splitter lost 3.8 dB beyond the ideal split at tt at P_rated against 2 dB, measured with probes inside the splitter before the lag coil was lengthened and not measured again, since no bench prints it. |
+| crossed_corners | At the crossed corners of `make crossed`, peak-2's gate bias at code 8 is 0.090 to 0.102 V at four fast or skewed hot corners, below the DAC sink's 0.105 V. |

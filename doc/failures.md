@@ -64,11 +64,12 @@ and the stress stays open.
 
 The first extraction of the drawn core held every finger as a device of its own, 2245 in all,
 and a 50 ns transient of the core alone took 15 minutes. A pa sweep on it would have taken
-longer than the whole CI budget. layout/merge.tcl now merges the parallel fingers of
-signoff's extraction into one device each, with the summed width, finger count, junction areas
-and perimeters, as the schematic gives a multi-finger transistor. That leaves 45 devices and
-every wiring capacitor, and signoff matches the merged netlist against the schematic before it
-simulates it. A pa sweep on the extracted core takes about 30 s at tt.
+longer than the whole CI budget. layout/merge.tcl now writes each set of parallel fingers of
+signoff's extraction as one finger copied N times (m = N, mult = N), with the group's mean
+junction areas and perimeters. That leaves 37 devices and every wiring capacitor, and signoff
+matches the merged netlist against the schematic before it simulates it. A pa sweep on the
+extracted core takes about 30 s at tt. The first merge wrote one device of the summed width
+with nf = N, which is not the same circuit (Output stage unstable on the exact extraction).
 
 ## Level shift deeper after extraction
 
@@ -431,9 +432,9 @@ A resistance-and-capacitance extraction puts 8 to 25 ohm of met1 strap between t
 and each cell's cascode gates, which the capacitance-only extraction of the sign-off leaves out.
 In silicon that resistance damps the instability, and it also means that no decoupling on the
 line makes the cascode gates RF grounds. The core and bias_gen were therefore kept as before,
-and the ripple row cascode_ripple stands in signoff/pending with its figure. A gate stopper
-drawn as a kit metal resistor, sized against both rows, and the cascode-gate straps widened for
-their RF current are the next step.
+and the ripple row cascode_ripple stands in signoff/pending with its figure. These runs were
+made on the first merge of the extracted fingers, whose extra loss hid that the core was
+unstable without any decoupling as well (next entry).
 
 ## Band edges set by the input path
 
@@ -462,3 +463,63 @@ centred at 2.37 GHz gives at least 17.4% at every corner and carrier, so the row
 input path that is flat to 2.6 GHz. The combiner stays centred at 2.3 GHz, which gives about
 equal back-off efficiency at 2.2 GHz with the low MIM corner and at 2.6 GHz with the high one
 (design procedure). The row stands in signoff/pending.
+
+## Output stage unstable on the exact extraction
+
+The first merge of the extracted fingers wrote one device of the summed width with nf = N. The
+kit's nfet_01v8 and nfet_g5v0d10v5 have fixed body resistors per instance (rbodymod = 1), so
+that device put the junctions of all N fingers behind one finger's body network. For sixteen
+cascode fingers it reads 4.2 times the drain loss of the fingers in parallel at 2.4 GHz (the
+merge test), and across the cells that loss hid what the drawn core does above 6 GHz. With each
+set written as one finger copied N times, the ac bench gave a least K of -4342 at tt, -5429 at
+ss_cold, -6252 at ss_hot, -2471 at ff_cold and -3364 at ff_hot, and ac_on failed at tt and the
+slow corners (-1690 to -8322). Each cascode's drain couples to its middle node by 99, 159 and
+262 fF of wiring between its fingers, and with the cascode gate held near an ideal ground the
+drain shows a negative conductance from 6 to 10 GHz.
+
+A stopper in series with a cascode gate damps it. Ideal resistors on a copy of the extraction
+gave:
+
+1. The main's alone: K stays below 1 at every corner with 3 ohm, and at ss_cold with the peaks
+   on with 10 ohm (-1066).
+2. All three at 10 ohm: K of 30 or more everywhere, but the drain efficiency at 12 dB back-off
+   at tt fell from 31.1 to 28.6% and peak-1's untrimmed onset error rose from 0.93 to 1.04 dB
+   against the 1 dB of onset1_centred.
+3. Peak-2's alone: 2.5 ohm leaves ss_cold at -367, and 3 ohm or more holds K above 34 at every
+   corner with the peaks off and on. At 5 ohm it cost 0.06 dB of Psat and 0.1 point of drain
+   efficiency at 12 dB back-off at tt.
+
+The core now draws peak-2's stopper as two met1 segments of 121 by 5 um (res_generic_m1, 6 ohm
+at tt, 4.0 ohm at ff_cold and 8.2 ohm at ss_hot) over its drain bus. It carries 19 to 29 mA RMS
+at P_rated + 3 dB. K is 32 or more at every corner and at codes 0, 8 and 15 on either DAC,
+and 66 or more with the peaks on.
+
+The exact extraction also moved peak-1's onset at code 8 early, by 0.93 dB at tt and 1.95 dB at
+ss_cold, where the trim then picked code 14 against the 13 of code1_range, and it left peak-1's
+gate 9.8 deg from its phase target at ss_cold against 10 deg. Peak-1's DAC reference went from
+24.4 to 22.6 um, which makes its units 8% larger, and the lag coil from 5.0 to 5.2 nH. With
+5.0 nH peak-1's gate at ss_cold lagged the main by about 9 deg less than 90 deg at the lowest
+drive step and by about 7 deg more at the top of the drive (gate phases of the pa sweep). The
+longer coil adds about 2 deg of lag at every step, which balances the two, while 5.3 nH moves
+the worst case to the top of the drive (9.8 deg at ss_cold).
+
+`make code-sweep` on the final core gives later spans of 1.97 dB for peak-1 and 1.71 dB for
+peak-2 at ss_cold against the trim DAC's 2 dB budget, where the first merge gave 2.22 and
+2.10 dB. Peak-2's top codes there reach the DAC sink's headroom, as at ff_hot. The trim still
+lands peak-1 at both corners, since code 8 leaves it only 1.07 dB early at ss_cold.
+
+The largest nfet_01v8 stress at ss_cold, the main's gate to its middle node, is 2.02 V on the
+exact extraction before these changes, against 1.954 V on the first merge, and the stopper and
+the lag coil add 0.03 V. nfet_stress stays in signoff/pending with its figures.
+
+## Peak-1's onset against the sweep's step
+
+With peak-2's stopper, the longer lag coil and peak-1's larger DAC units, `make convergence`
+at tt gives a trimmed onset1 of 9.41 dB with steps of 32 cycles against 9.68 dB with the CI's
+8, 0.27 dB apart against the 0.2 dB bound, at the same codes. At code 8 the longer steps put
+peak-1's onset 0.24 dB later, so the trim first picks code 7 and the correction takes it back
+to 8. On the first merge of the extracted fingers the same run gave 0.16 dB. The cause has not
+been shown. A likely one is that the peaking gate biases settle in 13 ns at tt (bias_settle),
+about four CI steps, so during the CI sweep they still trail the drive. Every other figure of
+the run holds its bound, and both onsets lie inside the 8.5 to 10.5 dB window.
+
