@@ -101,7 +101,9 @@ The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It w
 ss_hot at code 8 runs about 1 dB into saturation, and it is frozen in benches/rated.inc. With the
 stiff cascode voltages and the damped peak-1 arm, ss_hot at code 8 gives 18.49 dBm at -2 dBm,
 18.87 dBm at 0 dBm and 19.09 dBm at +3 dBm of drive (tran bench, extracted core), so 3 dB more
-drive adds only 0.22 dB at P_rated, and the rule still gives 0 dBm.
+drive adds only 0.22 dB at P_rated, and the rule still gives 0 dBm. Every bench holds vdd,
+vdd_m, vdd_p1 and vdd_p2 at RF ground right at the pins, and every figure assumes it. Series
+inductance at a supply pin without decoupling there fails the output and efficiency rows.
 
 Every bias that the cells see is stiff at envelope rates. A cascode replica copies each cell's
 drain voltage, a follower from vdd carries the DAC's current, and each DAC sinks 11 + code units

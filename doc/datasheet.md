@@ -1,8 +1,8 @@
 # kowhai_pa datasheet
 
 kowhai_pa is a three-way symmetrical Doherty power amplifier for a 2.4 GHz radio, built as a
-SKY130 hard macro. It delivers at least 17 dBm of saturated output into 50 ohm from a 3.0 to
-3.6 V supply over -40 to 85 C, and holds its drain efficiency 12 dB below its peak. A main cell
+SKY130 hard macro. It delivers at least 17 dBm of saturated output at 2.4 GHz into 50 ohm from
+a 3.0 to 3.6 V supply over -40 to 85 C, and holds its drain efficiency 12 dB below its peak. A main cell
 biased in class AB runs alone at low drive, and two peaking cells biased in class C turn on in
 turn as the drive rises. Their outputs meet in a lumped combiner, in which each quarter-wave
 line of "Compact N-Way Doherty Power Combiners for mm-wave 5G Transmitters" (Kumaran et al.,
@@ -68,6 +68,15 @@ MSB high).
 | Carrier frequency | 2.2 | 2.4 | 2.6 | GHz |
 | Source and load impedance | | 50 | | ohm |
 | Rated drive P_rated, available power | | 0 | | dBm |
+
+The 17 dBm of output and the characteristics below hold at 2.4 GHz. Toward 2.6 GHz at the slow
+corners the output at P_rated falls far below 17 dBm, because the driver and splitter lose gate
+swing there.
+
+Every figure assumes that each supply pin (vdd, vdd_m, vdd_p1 and vdd_p2) is held at RF ground
+right at the pin, as the testbenches hold it. Series inductance at a supply pin without
+decoupling right at that pin fails the output and efficiency rows, at vdd as well as at the
+drain rails.
 
 The rated drive P_rated is 0 dBm of available power from the 50-ohm source. It was chosen so
 that the weakest corner (ss_hot at code 8) runs about 1 dB into saturation. Every figure is
