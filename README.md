@@ -284,8 +284,8 @@ shared the eight cores. The times of pa, fit and model are the sums of their swe
 the sign-off run, one ngspice process at a time. Each run that simulates the core first spends
 20 to 30 s matching its merged extraction against the schematic, so ac, for example, took 7 s
 with `--schematic` on the shared machine. The whole of `.ci/run` on a fresh clone with an empty
-HOME took 1138 s on 8 cores, of which `make signoff` took 1087 s, with 425 s for the rows of
-signoff/kowhai.toml and 574 s for the reruns of its planted faults, which run the model bench at
+HOME took 1444 s on 8 cores, of which `make signoff` took 1375 s, with 565 s for the rows of
+signoff/kowhai.toml and 699 s for the reruns of its planted faults, which run the model bench at
 every corner. That is within the 30 minutes allowed.
 
 ## Recorded runs

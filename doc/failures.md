@@ -469,8 +469,8 @@ equal back-off efficiency at 2.2 GHz with the low MIM corner and at 2.6 GHz with
 The first merge of the extracted fingers wrote one device of the summed width with nf = N. The
 kit's nfet_01v8 and nfet_g5v0d10v5 have fixed body resistors per instance (rbodymod = 1), so
 that device put the junctions of all N fingers behind one finger's body network. For sixteen
-cascode fingers it reads 4.2 times the drain loss of the fingers in parallel at 2.4 GHz (the
-merge test), and across the cells that loss hid what the drawn core does above 6 GHz. With each
+cascode fingers it reads 4.2 times the drain loss of the fingers in parallel at 2.4 GHz (a deck
+like that of the merge test), and across the cells that loss hid what the drawn core does above 6 GHz. With each
 set written as one finger copied N times, the ac bench gave a least K of -4342 at tt, -5429 at
 ss_cold, -6252 at ss_hot, -2471 at ff_cold and -3364 at ff_hot, and ac_on failed at tt and the
 slow corners (-1690 to -8322). Each cascode's drain couples to its middle node by 99, 159 and
@@ -509,8 +509,8 @@ peak-2 at ss_cold against the trim DAC's 2 dB budget, where the first merge gave
 lands peak-1 at both corners, since code 8 leaves it only 1.07 dB early at ss_cold.
 
 The largest nfet_01v8 stress at ss_cold, the main's gate to its middle node, is 2.02 V on the
-exact extraction before these changes, against 1.954 V on the first merge, and the stopper and
-the lag coil add 0.03 V. nfet_stress stays in signoff/pending with its figures.
+exact extraction before these changes, against 1.954 V on the first merge, and the stopper, the
+lag coil and the larger DAC units add 0.035 V. nfet_stress stays in signoff/pending with its figures.
 
 ## Peak-1's onset against the sweep's step
 
