@@ -311,9 +311,8 @@ of code 8, and the largest step below and above code 4.
 Every step meets its budget (1 dB below code 4, 0.6 dB above) and every earlier span meets its
 2.5 dB. Three later spans miss their 2 dB: peak-2's at ff_hot (0.69 dB) and at ss_cold
 (1.71 dB), because its gate bias reaches the DAC sink's headroom at the top codes (0.104 V at
-code 15 at rest at ss_cold, bias bench), and peak-1's at ss_cold, 0.03 dB short (1.97 dB).
-On the first merge of the extracted fingers only peak-2's at ff_hot missed (doc/failures.md,
-Output stage unstable on the exact extraction).
+code 15 at rest at ss_cold, bias bench), and peak-1's at ss_cold, 0.03 dB short (1.97 dB)
+(doc/failures.md, Output stage unstable on the exact extraction).
 
 ### Drain efficiency against the main's bias
 
@@ -368,11 +367,10 @@ inside the 8.5 to 10.5 dB window (doc/failures.md, Peak-1's onset against the sw
 ### Onset study
 
 `make onset-study` drives the gates of the cells, taken from their schematic with the sizes of
-spice/kowhai_core.spice, from ideal sine sources in fixed ratios and phases, into the real
-combiner, and moves each peak's gate bias until its onset lands on its target, but not below
-the DAC sink's 0.105 V. It shows what the cells could do behind a perfectly linear input path.
-It uses no extraction and was not run again when the extracted fingers were merged exactly,
-and its cells lack peak-2's stopper. The main swings 0.95 V at P_rated, and wider peak-2 devices are
+spice/kowhai_core.spice and without peak-2's stopper, from ideal sine sources in fixed ratios
+and phases, into the real combiner, and moves each peak's gate bias until its onset lands on
+its target, but not below the DAC sink's 0.105 V. It shows what the cells could do behind a
+perfectly linear input path. The main swings 0.95 V at P_rated, and wider peak-2 devices are
 given smaller swings. The table gives onset2 at the bias that the trim could set, and the
 output at ss_hot.
 
@@ -415,8 +413,7 @@ Neither bias_gen loop reaches 0 dB at any crossing, and the peaking cells idle b
 row misses at some crossings. Peak-2's gate bias at code 8 falls below 0.105 V at the four fast
 or skewed hot corners, and at code 15 at nine of the twelve, as the own rows show at ff_hot. It
 stands in signoff/pending under crossed_corners. The function bench gives 17.42 dBm or more at
-every crossing, the least at ss, 3.0 V, 85 C with low passives, which gave 16.97 dBm on the
-first merge of the extracted fingers.
+every crossing, the least at ss, 3.0 V, 85 C with low passives.
 
 ## Production trim
 
