@@ -97,13 +97,9 @@ proc merge::fingers {lines} {
         lassign $key model drain gate source body length width
         set group [dict get $groups $key]
         set count [dict get $group count]
-        set mean {}
-        foreach key {ad as pd ps} {
-            dict set mean $key [expr {[dict get $group $key] / $count}]
-        }
+        set means [lmap name {ad as pd ps} {expr {[dict get $group $name] / $count}}]
         lappend merged [format "XM%d %s %s %s %s %s l=%s w=%.6g ad=%.6g as=%.6g pd=%.6g ps=%.6g m=%d mult=%d" \
-            $index $drain $gate $source $body $model $length $width \
-            [dict get $mean ad] [dict get $mean as] [dict get $mean pd] [dict get $mean ps] $count $count]
+            $index $drain $gate $source $body $model $length $width {*}$means $count $count]
         incr index
     }
     set result {}
